@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 # CHANNEL AT TT
 sim: rtl
