@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # CHANNEL AT TT
 sim: rtl
@@ -18,7 +19,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "==== signoff/pending"
 	@cat signoff/pending

@@ -52,9 +52,4 @@ XMp G VGREP VSRV VSRV sg13_hv_pmos w=0.5u l=140u
 XMwn VSRV WAKE G VSSA sg13_hv_nmos w=1u l=0.45u
 XMwp VSRV WAKEB G VDDA sg13_hv_pmos w=2u l=0.4u
 
-* WIRE LOADS
-XCwin IN VSSA cparasitic c=400f
-XCwg G VSSA cparasitic c=200f
-XCwd D VSSA cparasitic c=300f
-XCwfb FB VSSA cparasitic c=150f
 .ends csa_core
