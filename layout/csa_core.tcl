@@ -4,6 +4,9 @@
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
+
+# start from no cells: load would otherwise read the last run's views
+foreach view [glob -nocomplain *.mag] { file delete $view }
 units microns
 drc off
 crashbackups stop
@@ -66,15 +69,15 @@ proc pin {name layer x1 y1 x2 y2} {
 # DEVICES
 # Finger width is the total width over the finger count.
 
-device m1_group sg13_hv_nmos {w 10 l 0.45 nf 120 guard 1 conn_gates 1 doports 0}
+device m1_group sg13_hv_nmos {w 10 l 0.45 nf 120 guard 1 conn_gates 1 viagate 0 doports 0}
 device cc_array cap_cmim {w 70.7 l 70.7 nx 4 ny 4 doports 0}
 device cf_array cap_cmim {w 27.08 l 27.08 nx 2 ny 2 doports 0}
-device mf sg13_hv_pmos {w 0.5 l 40 guard 1 botc 0 doports 0}
-device mp sg13_hv_pmos {w 0.5 l 140 guard 1 botc 0 doports 0}
-device mrn sg13_hv_nmos {w 2 l 0.45 guard 1 botc 0 doports 0}
-device mrp sg13_hv_pmos {w 4 l 0.4 guard 1 botc 0 doports 0}
-device mwn sg13_hv_nmos {w 1 l 0.45 guard 1 botc 0 doports 0}
-device mwp sg13_hv_pmos {w 2 l 0.4 guard 1 botc 0 doports 0}
+device mf sg13_hv_pmos {w 0.5 l 40 guard 1 doports 0}
+device mp sg13_hv_pmos {w 0.5 l 140 guard 1 doports 0}
+device mrn sg13_hv_nmos {w 2 l 0.45 guard 1 doports 0}
+device mrp sg13_hv_pmos {w 4 l 0.4 guard 1 doports 0}
+device mwn sg13_hv_nmos {w 1 l 0.45 guard 1 doports 0}
+device mwp sg13_hv_pmos {w 2 l 0.4 guard 1 doports 0}
 device rr rppd {w 0.5 l 38.5 bar 0 doports 0}
 
 load csa_core
@@ -105,8 +108,12 @@ for {set group 0} {$group < 8} {incr group} {
 
     foreach x {-33 -11 11 33} { via 3 $x [expr {$cy + 2.5}] 2.4 2.6 }
     foreach x {-44 0 44} { via 3 $x [expr {$cy - 2.5}] 2.4 2.6 }
-    foreach x {-22 22} {
+    # gate taps sit midway between two strips, clear of the strips' Metal2
+    foreach x {-21.995 21.995} {
         foreach y [list [expr {$cy + 5.22}] [expr {$cy - 5.22}]] {
+            via 1 $x $y
+            set away [expr {$y > $cy ? 0.7 : -0.7}]
+            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $away}]
             via 2 $x $y
             rect m3 [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x + 0.4}] [expr {$y + 0.15}]
             via 3 $x $y
@@ -118,7 +125,7 @@ set top [expr {7 * $pitch}]
 # column buses
 foreach x {-33 -11 11 33} { rect m4 [expr {$x - 1.5}] -6 [expr {$x + 1.5}] 98.5 }
 foreach x {-44 0 44} { rect m4 [expr {$x - 1.5}] -11 [expr {$x + 1.5}] [expr {$top + 5}] }
-foreach x {-22 22} { rect m4 [expr {$x - 1.5}] -6 [expr {$x + 1.5}] 103 }
+foreach x {-21.995 21.995} { rect m4 [expr {$x - 1.5}] -6 [expr {$x + 1.5}] 103 }
 
 # drain and source joins
 rect m3 -36 96 36 98.5
@@ -130,7 +137,7 @@ pin VSSA m3 -47 -11 47 -8.5
 
 # gate to the Cc plates
 rect m5 -25 100 70 103
-foreach x {-22 22} { via 4 $x 101.5 2.4 2.4 }
+foreach x {-21.995 21.995} { via 4 $x 101.5 2.4 2.4 }
 
 # COUPLING CAPACITOR
 # Columns of the array are joined here, bottom plates (G) as one Metal5 sheet.
@@ -192,13 +199,25 @@ proc drop {net x y} {
     via 2 $x $::track($net)
 }
 
-proc bulk {net x y} {
-    via 1 $x $y
-    drop $net $x $y
+# source or drain: out by 0.5 um on Metal2, clear of the lower gate contact, then down
+proc terminal {net x y dx} {
+    set out [expr {$x + $dx}]
+    rect m2 [expr {min($x, $out) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $out) + 0.15}] [expr {$y + 0.15}]
+    drop $net $out $y
 }
 
+# ring tap: a Metal1 spur out of the ring's side, then down
+proc ring {net x1 x2 y} {
+    rect m1 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.12}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.12}]
+    via 1 $x2 $y
+    rect m2 [expr {$x2 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+    drop $net $x2 $y
+}
+
+# upper contact carries the pin, the lower one a Metal2 pad for the minimum area
 proc gate {net x y} {
     pin $net m2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + 4}]
+    rect m2 [expr {$x - 0.115}] [expr {$::row - ($y - $::row) - 0.55}] [expr {$x + 0.115}] [expr {$::row - ($y - $::row)}]
 }
 
 # FB stack onto the Cf top plates
@@ -212,7 +231,9 @@ via 3 -43 296 0.6 0.6
 set x -40
 place rr $x 325
 drop IN $x [expr {325 - 19.53}]
-bulk VSSA [expr {$x - 0.9}] [expr {325 - 20.24}]
+via 1 [expr {$x - 0.9}] [expr {325 - 20.24}]
+rect m2 [expr {$x - 1.2}] [expr {325 - 20.54}] [expr {$x - 0.6}] [expr {325 - 19.94}]
+drop VSSA [expr {$x - 0.9}] [expr {325 - 20.24}]
 rect m2 [expr {$x - 0.15}] [expr {325 + 19.38}] [expr {$x + 2.2}] [expr {325 + 19.68}]
 rect m2 [expr {$x + 1.9}] $track(RMID) [expr {$x + 2.2}] [expr {325 + 19.68}]
 via 2 [expr {$x + 2.05}] $track(RMID)
@@ -220,57 +241,58 @@ via 2 [expr {$x + 2.05}] $track(RMID)
 # reset switch
 set x -30
 place mrn $x $row
-drop FB [expr {$x - 0.415}] [expr {$row - 0.09}]
-drop RMID [expr {$x + 0.415}] [expr {$row - 0.09}]
-bulk VSSA [expr {$x - 1.0}] [expr {$row - 1.49}]
-gate RST $x [expr {$row + 1.13}]
+terminal FB [expr {$x - 0.415}] $row -0.5
+terminal RMID [expr {$x + 0.415}] $row 0.5
+ring VSSA [expr {$x - 0.925}] [expr {$x - 2.1}] $row
+gate RST $x [expr {$row + 1.22}]
 
 set x -24
 place mrp $x $row
-drop FB [expr {$x - 0.39}] [expr {$row - 0.09}]
-drop RMID [expr {$x + 0.39}] [expr {$row - 0.09}]
-bulk VDDA [expr {$x - 0.9}] [expr {$row - 2.49}]
-gate RSTB $x [expr {$row + 2.13}]
+terminal FB [expr {$x - 0.39}] $row -0.5
+terminal RMID [expr {$x + 0.39}] $row 0.5
+ring VDDA [expr {$x - 0.9}] [expr {$x - 2.1}] $row
+gate RSTB $x [expr {$row + 2.22}]
 
-# feedback transistor
+# feedback transistor, body on IN where the drain lead crosses its ring
 set x 10
 place mf $x $row
-drop IN [expr {$x - 20.19}] [expr {$row - 0.09}]
-drop FB [expr {$x + 20.19}] [expr {$row - 0.09}]
-bulk IN [expr {$x - 10}] [expr {$row - 0.74}]
-gate VGF $x [expr {$row + 0.38}]
+terminal IN [expr {$x - 20.19}] $row -0.5
+terminal FB [expr {$x + 20.19}] $row 0.5
+via 1 [expr {$x - 20.69}] [expr {$row - 0.84}]
+gate VGF $x [expr {$row + 0.47}]
 
-# gate pseudo-resistor
+# gate pseudo-resistor, body on VSRV where the source lead crosses its ring
 set x 115
 place mp $x $row
-drop G [expr {$x - 70.19}] [expr {$row - 0.09}]
-drop VSRV [expr {$x + 70.19}] [expr {$row - 0.09}]
-bulk VSRV [expr {$x + 60}] [expr {$row - 0.74}]
-gate VGREP $x [expr {$row + 0.38}]
+terminal G [expr {$x - 70.19}] $row -0.5
+terminal VSRV [expr {$x + 70.19}] $row 0.5
+via 1 [expr {$x + 70.69}] [expr {$row - 0.84}]
+gate VGREP $x [expr {$row + 0.47}]
 
 # WAKE switch
 set x 196
 place mwn $x $row
-drop VSRV [expr {$x - 0.415}] [expr {$row - 0.09}]
-drop G [expr {$x + 0.415}] [expr {$row - 0.09}]
-bulk VSSA [expr {$x - 1.0}] [expr {$row - 0.99}]
-gate WAKE $x [expr {$row + 0.63}]
+terminal VSRV [expr {$x - 0.415}] $row -0.5
+terminal G [expr {$x + 0.415}] $row 0.5
+ring VSSA [expr {$x - 0.925}] [expr {$x - 2.1}] $row
+gate WAKE $x [expr {$row + 0.72}]
 
 set x 204
 place mwp $x $row
-drop VSRV [expr {$x - 0.39}] [expr {$row - 0.09}]
-drop G [expr {$x + 0.39}] [expr {$row - 0.09}]
-bulk VDDA [expr {$x - 0.9}] [expr {$row - 1.49}]
-gate WAKEB $x [expr {$row + 1.13}]
+terminal VSRV [expr {$x - 0.39}] $row -0.5
+terminal G [expr {$x + 0.39}] $row 0.5
+ring VDDA [expr {$x - 0.9}] [expr {$x - 2.1}] $row
+gate WAKEB $x [expr {$row + 1.22}]
 
 # row tracks to the plates
-via 3 100 $track(IN) 0.6 0.6
-rect m4 99.5 282.5 100.5 294.3
-rect m5 99 282.2 101 284.2
-box values 99.5 282.7 100.5 283.7
+# IN lands on the top plates' column strap at x = 96
+via 3 96 $track(IN) 0.6 0.6
+rect m4 95.5 282.5 96.5 294.3
+rect m5 95 282.2 97 284.2
+box values 95.5 282.7 96.5 283.7
 kitvia 5
-via 4 100 283.2 0.6 0.6
-rect m6 98 270 102 284
+via 4 96 283.2 0.6 0.6
+rect m6 95 270 97 284
 
 via 3 120 $track(G) 0.6 0.6
 rect m4 119.5 276.5 120.5 290.3
@@ -281,8 +303,10 @@ via 4 120 277 0.6 0.6
 
 box values -58 -18 356 352
 sg13g2::subconn_guard_draw
-stack 1 3 -58 -9.75
-stack 1 3 -58 $track(VSSA)
+foreach y [list -9.75 $track(VSSA)] {
+    stack 1 3 -58 $y
+    rect m2 -58.3 [expr {$y - 0.3}] -57.7 [expr {$y + 0.3}]
+}
 
 # OUTPUT
 select top cell
