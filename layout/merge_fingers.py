@@ -50,6 +50,23 @@ for (ends, gate, bulk, model, width, length), lines in sorted(groups.items()):
         devices.append(f"XM{len(devices)} {ends[0]} {gate} {ends[1]} {bulk} {model} "
                        f"w={total:g}u l={length}u ng={args.fingers}\n")
 
+# a net that touches only wiring capacitance (a scrap of poly at a resistor end)
+# leaves the matrix singular, so it gets a 1e15 ohm path to ground
+ports = set(order or [])
+terminals = set()
+for line in kept + devices:
+    fields = line.split()
+    if line.lower().startswith(".subckt"):
+        ports.update(fields[2:])
+    elif line.startswith("X"):
+        terminals.update(field for field in fields[1:] if "=" not in field)
+wired = set()
+for line in kept:
+    if line.startswith("C"):
+        wired.update(line.split()[1:3])
+floating = sorted(wired - terminals - ports - {"0"})
+leaks = [f"Rfloat{index} {net} 0 1e15\n" for index, net in enumerate(floating)]
+
 end = next(i for i, line in enumerate(kept) if line.startswith(".ends"))
 with open(args.merged, "w") as out:
-    out.writelines(kept[:end] + devices + kept[end:])
+    out.writelines(kept[:end] + devices + leaks + kept[end:])
