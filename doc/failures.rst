@@ -155,6 +155,44 @@ Phase margin past a resonance
    The CSA's loop gain turns through +180 degrees at high gain near 1 MHz, and the unwrapped phase
    gave a margin of 391 degrees. The margin is taken modulo 360 degrees, negative when unstable.
 
+LAYOUT
+------
+
+Figures here come from the csa_core configuration on the drawn core, or from the named bench at tt
+on the channel with the extracted core.
+
+Single gate contact on the small devices
+   Drawn with only the upper gate contact, the reset, WAKE, Mf and Mp devices failed pSD.i and
+   pSD.j (pSD enclosure of a PFET gate and space to an NFET gate, 0.40 um in ThickGateOx). They
+   now have both contacts. The lower one gets a Metal2 pad for the minimum area, and the source
+   and drain leads step 0.5 um outward before they drop, to clear it.
+
+Gate Metal2 of the input device
+   With a gate via on each of the 120 fingers, the gate bar's Metal2 came within 0.21 um of the
+   end of every strip's Metal2 (1936 M2.b errors). The gate bar is Metal1 only, and the gate is
+   tapped at two points a group, midway between two strips.
+
+rppd without EXTBlock
+   Magic's GDS has no EXTBlock (111/0) on rppd, so the resistor was not extracted. Its body also
+   carries no GatPoly, and a first cover of the poly heads alone extracted two 0.43 um resistors.
+   The build now adds EXTBlock over the body and heads, grown by 0.18 um.
+
+Kit via procedures and units
+   The kit's via procedures read the box in internal units. Called while the script worked in
+   microns they refused every via with only a message, so the script switches units around them.
+
+Stale cell views
+   Magic's load read the .mag views of the previous run, and every device was drawn twice over the
+   old one. The script deletes the old views first.
+
+One device a finger
+   Magic extracts M1 as 960 one-finger transistors. With them the channel's noise bench at tt took
+   173 s instead of 22 s and reached its operating point only through the transient fallback, with
+   meaningless figures. The build merges the fingers back into the eight groups of 120 (ng = 120),
+   and the noise bench then takes 28 s with a direct operating point. A scrap of poly at the
+   resistor's end, tied only to wiring capacitance, left the matrix singular and gets 1e15 Ohm to
+   ground, as the sign-off extraction gives it.
+
 ENC ATTEMPTS
 ------------
 

@@ -38,6 +38,7 @@ for line in open(args.extracted):
     groups.setdefault(key, []).append(line)
 
 devices = []
+groups_written = 0
 for (ends, gate, bulk, model, width, length), lines in sorted(groups.items()):
     count = len(lines)
     if count < args.fingers:
@@ -47,8 +48,9 @@ for (ends, gate, bulk, model, width, length), lines in sorted(groups.items()):
         sys.exit(f"{count} fingers of {model} on {ends} are no multiple of {args.fingers}")
     total = float(width) * args.fingers
     for index in range(count // args.fingers):
-        devices.append(f"XM{len(devices)} {ends[0]} {gate} {ends[1]} {bulk} {model} "
+        devices.append(f"XM{groups_written} {ends[0]} {gate} {ends[1]} {bulk} {model} "
                        f"w={total:g}u l={length}u ng={args.fingers}\n")
+        groups_written += 1
 
 # a net that touches only wiring capacitance (a scrap of poly at a resistor end)
 # leaves the matrix singular, so it gets a 1e15 ohm path to ground
