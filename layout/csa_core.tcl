@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/csa_core.tcl
-# Writes build/layout/csa_core.gds (and the .mag cells beside it).
-
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
