@@ -7,6 +7,7 @@ all: rtl
 
 include mk/rtl.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 # CHANNEL AT TT
 sim: rtl
@@ -19,7 +20,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "==== signoff/pending"
 	@cat signoff/pending
