@@ -51,5 +51,30 @@ meas tran top max v(out) from=1u to=4u
 let peak_per_electron = (top - base) / 1.381e6
 print peak_per_electron
 echo "$&peak_per_electron" >> enc.txt
+
+* STAGE SHARES
+* ngspice's per-device summary is wrong for the kit's OSDI devices, so the split comes from the noise
+* at each stage output and the AC gain from the charge to it (tools/measure.py shares).
+noise v(xdut.fb) Iq dec 20 1 1g
+noise v(xdut.s1) Iq dec 20 1 1g
+noise v(xdut.s2) Iq dec 20 1 1g
+ac dec 20 1 1g
+set gains = $curplot
+let g_csa = mag(v(xdut.fb))
+let g_int1 = mag(v(xdut.s1))
+let g_int2 = mag(v(xdut.s2))
+let g_out = mag(v(out))
+setplot noise1
+let noise_out = onoise_spectrum
+let noise_csa = noise5.onoise_spectrum
+let noise_int1 = noise7.onoise_spectrum
+let noise_int2 = noise9.onoise_spectrum
+let gain_csa = {$gains}.g_csa
+let gain_int1 = {$gains}.g_int1
+let gain_int2 = {$gains}.g_int2
+let gain_out = {$gains}.g_out
+set wr_singlescale
+set wr_vecnames
+wrdata shares.dat noise_csa noise_int1 noise_int2 noise_out gain_csa gain_int1 gain_int2 gain_out
 .endc
 .end

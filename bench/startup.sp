@@ -17,7 +17,7 @@ Iref 0 iref dc 10u
 Rref iref 0 10meg
 Cref iref 0 2p
 
-Xbias vdda 0 iref en enb wake wakeb ib_csa ib_ka ib_int1 ib_int2 ib_buf vbl vcm1 vcm2 vcm3 bias
+Xbias vdda 0 iref en enb wake wakeb ib_csa ib_ka ib_int1 ib_int2 ib_buf vbl vcm bias
 
 * RECEIVER DIODES
 Vcsa ib_csa load_csa 0

@@ -15,28 +15,37 @@ Xlswake VDDA VDDD VSSA WAKE_IN WAKE WAKEB lvlshift
 Xlssh VDDA VDDD VSSA RST_SH_IN RSH RSHB lvlshift
 
 * BIAS
-Xbias VDDA VSSA IREF EN ENB WAKE WAKEB IB_CSA IB_KA IB_INT1 IB_INT2 IB_BUF VBL VCM1 VCM2 VCM3 bias
+Xbias VDDA VSSA IREF EN ENB WAKE WAKEB IB_CSA IB_KA IB_INT1 IB_INT2 IB_BUF VBL VCM bias
 
 * CSA AND DIFFERENTIATOR
 Xcsa VDDA VSSA IN FB VGF VBL IB_CSA IB_KA EN ENB RST RSTB WAKE WAKEB csa
 Xcr VSSA FB X VGF cr_pz
 
+* POWER-DOWN HOLD
+* With int1 off, X would float and the pole-zero copies would move FB, so X is tied to VCM in power-down.
+XMXH X ENB VCM VSSA sg13_hv_nmos w=1u l=0.45u
+
 * INTEGRATORS
-* time constants of 315 ns; int1 gain sets the channel sensitivity
-Xint1 VDDA VSSA X S1 VCM1 IB_INT1 RSH RSHB integrator rin=3.58k rf=5.83k cf=54.0p
-Xint2 VDDA VSSA S1 S2 VCM2 IB_INT2 RSH RSHB integrator rin=20k rf=40k cf=7.875p
+* Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
+* int2 lifts its baseline to 2.35 V so that the unity buffer puts OUT near 0.65 V.
+Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB integrator rin=2.73k rf=7.8k cf=30.8p
+Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
 
 * OUTPUT BUFFER
-* inverting gain of two, 0.6 V baseline from VCM3
-XRb1 S2 RB1 VSSA rppd w=1u l=38.42u b=0
-XRb2 RB1 BN VSSA rppd w=1u l=38.42u b=0
-XRb3 BN RB3 VSSA rppd w=1u l=38.42u b=0
-XRb4 RB3 RB4 VSSA rppd w=1u l=38.42u b=0
-XRb5 RB4 RB5 VSSA rppd w=1u l=38.42u b=0
-XRb6 RB5 OUT VSSA rppd w=1u l=38.42u b=0
-Xbuf VDDA VSSA VCM3 BN OUT IB_BUF buffer
-* limits the band of the buffer's noise gain, 20 ns with Rf
-XCb BN OUT cap_cmim w=18.3u l=18.3u
+* Inverting unity gain around VCM. Cb sets its noise band at 1.2 MHz.
+XRb1 S2 RB1 VSSA rppd w=2u l=7.45u b=0
+XRb2 RB1 RB2 VSSA rppd w=2u l=7.45u b=0
+XRb3 RB2 RB3 VSSA rppd w=2u l=7.45u b=0
+XRb4 RB3 BN VSSA rppd w=2u l=7.45u b=0
+XRb5 BN RB5 VSSA rppd w=2u l=7.45u b=0
+XRb6 RB5 RB6 VSSA rppd w=2u l=7.45u b=0
+XRb7 RB6 RB7 VSSA rppd w=2u l=7.45u b=0
+XRb8 RB7 OUT VSSA rppd w=2u l=7.45u b=0
+Xbuf VDDA VSSA VCM BN OUT IB_BUF buffer
+XCb1 BN OUT cap_cmim w=74.2u l=74.2u
+XCb2 BN OUT cap_cmim w=74.2u l=74.2u
+XCb3 BN OUT cap_cmim w=74.2u l=74.2u
+XCb4 BN OUT cap_cmim w=74.2u l=74.2u
 
 * WIRE LOADS
 XCwfb FB VSSA cparasitic c=300f

@@ -8,16 +8,16 @@ XMS OUT NS VSSA VSSA sg13_hv_nmos w=48u l=2u ng=12       ; second-stage sink 12 
 * INPUT PAIR
 * Each side is four instances, one for each drawn finger group. The model lumps 35 ohm of gate
 * resistance (rgo) into every instance, which as a single device adds about 0.9 nV/sqrt(Hz).
-XM1A D1 INN TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50     ; weak inversion for gm, 1000 um^2 against flicker
-XM1B D1 INN TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM1C D1 INN TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM1D D1 INN TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM2A D2 INP TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM2B D2 INP TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM2C D2 INP TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM2D D2 INP TAIL VSSA sg13_hv_nmos w=250u l=1u ng=50
-XM3 D1 D1 VDDA VDDA sg13_hv_pmos w=24u l=2u ng=3         ; high Vov keeps the load's gm and noise low
-XM4 D2 D1 VDDA VDDA sg13_hv_pmos w=24u l=2u ng=3
+XM1A D1 INN TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50     ; weak inversion for gm, 2000 um^2 against flicker
+XM1B D1 INN TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM1C D1 INN TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM1D D1 INN TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM2A D2 INP TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM2B D2 INP TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM2C D2 INP TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM2D D2 INP TAIL VSSA sg13_hv_nmos w=500u l=2u ng=50
+XM3 D1 D1 VDDA VDDA sg13_hv_pmos w=96u l=8u ng=3         ; high Vov keeps the load's gm low, long against flicker
+XM4 D2 D1 VDDA VDDA sg13_hv_pmos w=96u l=8u ng=3
 
 * SECOND STAGE
 XM6 OUT D2 VDDA VDDA sg13_hv_pmos w=120u l=1u ng=12      ; short L for gm, costs about 6 mV of systematic offset

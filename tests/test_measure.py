@@ -300,3 +300,56 @@ def test_enc_band_change(capsys):
     code, figures, _ = run(capsys, "enc", 63e-6, 6e-8, "--wider-noise-v", 60e-6)
     assert figures["band_change_pct"] == pytest.approx(-100 * 3 / 63, rel=1e-4)
     fails(capsys, "enc", 60e-6, 6e-8, "--wider-noise-v", "lots")
+
+
+# NOISE SHARES
+
+SHARE_STAGES = ["csa", "int1", "out"]
+
+
+def share_table(tmp_path, own, gain):
+    """Noise at each stage from each stage's own flat density own[k] and gains gain[k]."""
+    frequency = np.linspace(1.0, 1e6, 201)
+    power = np.zeros_like(frequency)
+    noise = []
+    for index, density in enumerate(own):
+        if index:
+            power = power * (gain[index] / gain[index - 1]) ** 2
+        power = power + density ** 2
+        noise.append(np.sqrt(power))
+    header = ["frequency"] + [f"noise_{stage}" for stage in SHARE_STAGES] + \
+             [f"gain_{stage}" for stage in SHARE_STAGES]
+    gains = [np.full_like(frequency, value) for value in gain]
+    return write(tmp_path / "shares.txt", header, frequency, *noise, *gains)
+
+
+@pytest.mark.parametrize("own", [[1e-8, 2e-8, 3e-8], [3e-8, 2e-8, 1e-8]])
+def test_shares(tmp_path, capsys, own):
+    gain = [1.0, 4.0, 8.0]
+    path = share_table(tmp_path, own, gain)
+    code, figures, _ = run(capsys, "shares", path, "--stages", *SHARE_STAGES)
+    assert code == 0
+    at_out = [(own[0] * 8) ** 2, (own[1] * 2) ** 2, own[2] ** 2]
+    total = sum(at_out)
+    for stage, power in zip(SHARE_STAGES, at_out):
+        assert figures[f"share_{stage}_pct"] == pytest.approx(100 * power / total, rel=1e-5)
+    assert figures["share_sum_pct"] == pytest.approx(100, rel=1e-5)
+    assert figures["noise_total_uv"] == pytest.approx(1e6 * math.sqrt(total * (1e6 - 1)), rel=1e-6)
+
+
+def test_shares_failures(tmp_path, capsys):
+    path = share_table(tmp_path, [1e-8, 1e-8, 1e-8], [1.0, 2.0, 2.0])
+    fails(capsys, "shares", path, "--stages", "csa", "int2", "out")
+    fails(capsys, "shares", path, "--stages", "csa", "csa", "out")
+    fails(capsys, "shares", path, "--stages", "out")
+    fails(capsys, "shares", tmp_path / "missing.txt", "--stages", *SHARE_STAGES)
+    lines = Path(path).read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[5] = "0"
+    zero_gain = tmp_path / "zero_gain.txt"
+    zero_gain.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    fails(capsys, "shares", zero_gain, "--stages", *SHARE_STAGES)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(Path(path).read_text().replace("e-08", "e-0x", 1))
+    fails(capsys, "shares", garbled, "--stages", *SHARE_STAGES)

@@ -174,6 +174,45 @@ def measure_enc(args):
     return figures
 
 
+def measure_shares(args):
+    """Each stage's own output noise times its transfer to OUT, as a share of the OUT noise."""
+    stages = args.stages
+    if len(stages) < 2 or len(set(stages)) != len(stages):
+        raise MeasureError("give two or more stages, each once, in signal order")
+    columns = ["frequency"] + [f"noise_{stage}" for stage in stages] + \
+              [f"gain_{stage}" for stage in stages]
+    table = read_table(args.file, columns)
+    frequency = table["frequency"]
+    check_scale(frequency, args.file, "frequency")
+    noise = [table[f"noise_{stage}"] for stage in stages]
+    gain = [table[f"gain_{stage}"] for stage in stages]
+    if any(np.any(column < 0) for column in noise):
+        raise MeasureError(f"{args.file}: noise densities must not be negative")
+    if any(np.any(column <= 0) for column in gain):
+        raise MeasureError(f"{args.file}: gains from the input to each stage must be positive")
+
+    # gain_<stage> is |v(stage)/input| from one AC run, so stage k reaches OUT with gain_out/gain_k
+    def integral(power):
+        return float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2)
+
+    total = integral(noise[-1] ** 2)
+    if total <= 0:
+        raise MeasureError(f"{args.file}: no output noise")
+    figures = {}
+    upstream = np.zeros_like(frequency)
+    shares = 0.0
+    for index, stage in enumerate(stages):
+        own = noise[index] ** 2 - upstream
+        share = 100 * integral(own * (gain[-1] / gain[index]) ** 2) / total
+        figures[f"share_{stage}_pct"] = share
+        shares += share
+        if index + 1 < len(stages):
+            upstream = noise[index] ** 2 * (gain[index + 1] / gain[index]) ** 2
+    figures["share_sum_pct"] = shares
+    figures["noise_total_uv"] = 1e6 * math.sqrt(total)
+    return figures
+
+
 def measure_pulse(args):
     table = read_table(args.file, ["time", "v"])
     time, volts = table["time"], table["v"]
@@ -301,6 +340,18 @@ def parser():
     enc.add_argument("--wider-noise-v", metavar="V",
                      help="the same noise from a lower start frequency; adds band_change_pct, its change in %%")
     enc.set_defaults(run=measure_enc)
+
+    shares = kinds.add_parser("shares", parents=[common], help="noise shares of the stages",
+                              description="Header `frequency noise_<stage>... gain_<stage>...`: the "
+                              "noise density at each stage output (V/sqrt(Hz)) and the magnitude of "
+                              "the AC gain from one input to that output, stages in signal order with "
+                              "OUT last. A stage's own noise is its output noise less the noise of the "
+                              "stage before carried through the gain between them. Prints "
+                              "share_<stage>_pct (own noise carried to OUT, as a share of the OUT "
+                              "noise power), share_sum_pct and noise_total_uv.", epilog=DATA_HELP)
+    shares.add_argument("file")
+    shares.add_argument("--stages", nargs="+", required=True, metavar="STAGE")
+    shares.set_defaults(run=measure_shares)
 
     pulse = kinds.add_parser("pulse", parents=[common], help="one pulse",
                              description="Header `time v`. The baseline is v at --baseline-before. "
