@@ -26,11 +26,18 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-save i(vdda)
+save i(vdda) v(xdut.x) v(xdut.fb) v(xdut.vcm)
 * the keep-alive string charges the reference filters and the op-amp inputs for about 100 us
 tran 10n 1m 0 1u uic
 meas tran isupply avg i(vdda) from=800u to=1m
 let supply_ua = -1e6 * isupply
 print supply_ua
+
+* X HELD AT ITS OPERATING LEVEL
+meas tran x_pd_v avg v(xdut.x) from=800u to=1m
+meas tran fb_pd_v avg v(xdut.fb) from=800u to=1m
+meas tran vcm_pd_v avg v(xdut.vcm) from=800u to=1m
+let x_vcm_mv = (x_pd_v - vcm_pd_v)*1e3
+print x_vcm_mv
 .endc
 .end

@@ -113,47 +113,94 @@ IIB1 vdda ib1 dc 10u
 XA1 vdda 0 vcm1 sum1 aout1 ib1 opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
-XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=3.58k rf=6.0k cf=52.5p
+XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.8k cf=30.8p
 IIB1L vdda ib1l dc 5u
-XL1 vdda 0 tp_int1 l1 vcm2 ib1l rst rstb integrator rin=20k rf=40k cf=7.875p
-XRL1 l1 vcm3 0 rppd w=2u l=154u b=0
+XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
+XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, DRIVEN BY INT1, LOADED BY THE BUFFER
 VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=242u l=242u
 IIB2D vdda ib2d dc 10u
-XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb integrator rin=3.58k rf=5.83k cf=54.0p
+XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb integrator rin=2.73k rf=7.8k cf=30.8p
 IIB2 vdda ib2 dc 5u
-XA2 vdda 0 vcm2 sum2 aout2 ib2 opamp
+XA2 vdda 0 vcm1 sum2 aout2 ib2 opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
 IP_INT2 0 tp_int2 dc 0 ac {ti}
-XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=20k rf=40k cf=7.875p
+XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=1.6k rf=4k cf=60p
+XLIFT2 sum2 0 0 lift rsh=7.06k
 IIB2L vdda ib2l dc 10u
-XRI2L tp_int2 inn2l 0 rppd w=2u l=154u b=0
-XRF2L inn2l l2 0 rppd w=2u l=308u b=0
-XCF2L inn2l l2 cap_cmim w=18.3u l=18.3u
-XL2 vdda 0 vcm3 inn2l l2 ib2l buffer
+XRI2L tp_int2 inn2l 0 rppd w=2u l=46.0u b=0
+XRF2L inn2l l2 0 rppd w=2u l=46.0u b=0
+XCF2L inn2l l2 cap_cmim w=121.1u l=121.1u
+XL2 vdda 0 vcm1 inn2l l2 ib2l buffer
 CL2 l2 0 20p
 
 * BUFFER LOOP
 * An ideal source stands for the int2 output, whose closed-loop impedance is a few ohms.
-VIN3 in3 0 2.4
+VIN3 in3 0 2.35
 IIB3 vdda ib3 dc 10u
-XRI3 in3 inn3 0 rppd w=2u l=154u b=0
-XA3 vdda 0 vcm3 inn3 aout3 ib3 buffer
+XRI3 in3 inn3 0 rppd w=2u l=46.0u b=0
+XA3 vdda 0 vcm1 inn3 aout3 ib3 buffer
 CL3 aout3 0 20p
 VP_BUF tp_buf aout3 dc 0 ac {tv}
 IP_BUF 0 tp_buf dc 0 ac {ti}
-XRF3 inn3 tp_buf 0 rppd w=2u l=308u b=0
-XCF3 inn3 tp_buf cap_cmim w=18.3u l=18.3u
+XRF3 inn3 tp_buf 0 rppd w=2u l=46.0u b=0
+XCF3 inn3 tp_buf cap_cmim w=121.1u l=121.1u
 XCW3 inn3 0 cparasitic c=30f
 XCW4 aout3 0 cparasitic c=100f
+
+* HALF BIAS
+* The same loops with every bias current halved, as while the bias ramps after PD release
+* INT1 LOOP, HALF, LOADED BY INT2
+VFB1_half fb1_half 0 1.5
+XCD1_half fb1_half x1_half cap_cmim w=242u l=242u
+IIB1_half vdda ib1_half dc 5u
+XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half opamp
+VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
+IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
+XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.8k cf=30.8p
+IIB1L_half vdda ib1l_half dc 2.5u
+XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
+XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
+
+* INT2 LOOP, HALF, DRIVEN BY INT1, LOADED BY THE BUFFER
+VFB2_half fb2_half 0 1.5
+XCD2_half fb2_half x2_half cap_cmim w=242u l=242u
+IIB2D_half vdda ib2d_half dc 5u
+XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb integrator rin=2.73k rf=7.8k cf=30.8p
+IIB2_half vdda ib2_half dc 2.5u
+XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half opamp
+VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
+IP_INT2_HALF 0 tp_int2_half dc 0 ac {ti}
+XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin=1.6k rf=4k cf=60p
+XLIFT2_half sum2_half 0 0 lift rsh=7.06k
+IIB2L_half vdda ib2l_half dc 5u
+XRI2L_half tp_int2_half inn2l_half 0 rppd w=2u l=46.0u b=0
+XRF2L_half inn2l_half l2_half 0 rppd w=2u l=46.0u b=0
+XCF2L_half inn2l_half l2_half cap_cmim w=121.1u l=121.1u
+XL2_half vdda 0 vcm1 inn2l_half l2_half ib2l_half buffer
+CL2_half l2_half 0 20p
+
+* BUFFER LOOP, HALF
+* An ideal source stands for the int2 output, whose closed-loop impedance is a few ohms.
+VIN3_half in3_half 0 2.35
+IIB3_half vdda ib3_half dc 5u
+XRI3_half in3_half inn3_half 0 rppd w=2u l=46.0u b=0
+XA3_half vdda 0 vcm1 inn3_half aout3_half ib3_half buffer
+CL3_half aout3_half 0 20p
+VP_BUF_HALF tp_buf_half aout3_half dc 0 ac {tv}
+IP_BUF_HALF 0 tp_buf_half dc 0 ac {ti}
+XRF3_half inn3_half tp_buf_half 0 rppd w=2u l=46.0u b=0
+XCF3_half inn3_half tp_buf_half cap_cmim w=121.1u l=121.1u
+XCW3_half inn3_half 0 cparasitic c=30f
+XCW4_half aout3_half 0 cparasitic c=100f
 
 .control
 set num_threads=1
 * The operating point with the gate on its pseudo-resistor converges at the default reltol only.
 option reltol=1e-3
-set loops = ( csa csa_reset servo servo_wake servo_wake_reset int1 int2 buf )
+set loops = ( csa csa_reset servo servo_wake servo_wake_reset int1 int2 buf int1_half int2_half buf_half )
 
 * VOLTAGE INJECTION
 ac dec 20 1m 1g

@@ -6,11 +6,14 @@
 .include ../spice/bias.spice
 
 * SUPPLY AND CONTROLS
+* Power-up into power-down as the sequencer holds it, WAKE closed, for 2 ms while the reference
+* string charges the filters, then PD release at 2 ms and WAKE open 3 us later (warm start).
+.param trel=2m
 Vdda vdda 0 pwl(0 0 1u {vdd})
-Ven en 0 pwl(0 0 2u 0 2.005u {vdd})
-Venb enb 0 pwl(0 0 1u {vdd} 2u {vdd} 2.005u 0)
-Vwake wake 0 pwl(0 0 2u 0 2.005u {vdd} 5u {vdd} 5.005u 0)
-Vwakeb wakeb 0 pwl(0 0 1u {vdd} 2u {vdd} 2.005u 0 5u 0 5.005u {vdd})
+Ven en 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
+Venb enb 0 pwl(0 0 1u {vdd} {trel} {vdd} {trel+5n} 0)
+Vwake wake 0 pwl(0 0 1u {vdd} {trel+3u} {vdd} {trel+3.005u} 0)
+Vwakeb wakeb 0 pwl(0 0 1u 0 {trel+3u} 0 {trel+3.005u} {vdd})
 
 * REFERENCE CURRENT
 Iref 0 iref dc 10u
@@ -33,29 +36,29 @@ XLbuf load_buf load_buf 0 0 sg13_hv_nmos w=10u l=2u
 
 * GATE LOADS
 XGbl 0 vbl 0 0 sg13_hv_nmos w=20u l=20u
-XGcm1 0 vcm1 0 0 sg13_hv_nmos w=20u l=20u
-XGcm2 0 vcm2 0 0 sg13_hv_nmos w=20u l=20u
-XGcm3 0 vcm3 0 0 sg13_hv_nmos w=20u l=20u
+XGcm1 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
+XGcm2 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
+XGcm3 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
 
-.save v(vbl) v(vcm1) v(vcm2) v(vcm3) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf) i(Vdda)
+.save v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf) i(Vdda)
 
 .control
 set num_threads=1
-tran 2n 20u 0 10n
+tran 10n 2.02m 0 2u
 
 * last time each output sits outside a 2 % band around its end value
 let outputs = 0
 let last = 0
-foreach out v(vbl) v(vcm1) v(vcm2) v(vcm3) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf)
+foreach out v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf)
   let wave = $out
   let final = wave[length(wave)-1]
   let outside = abs(wave - final) gt 0.02*abs(final)
-  let exit = vecmax(time*outside)
+  let exit = vecmax(time*outside*(time ge 1.9m))
   if exit gt last
     let last = exit
   end
 end
-let settle = (last - 2u)*1e6
+let settle = (last - 2m)*1e6
 echo settle_us = $&settle
 
 let ib_csa_ua = i(Vcsa)[length(time)-1]*1e6
@@ -64,9 +67,13 @@ let ib_int1_ua = i(Vint1)[length(time)-1]*1e6
 let ib_int2_ua = i(Vint2)[length(time)-1]*1e6
 let ib_buf_ua = i(Vbuf)[length(time)-1]*1e6
 let vbl_v = v(vbl)[length(time)-1]
-let vcm1_v = v(vcm1)[length(time)-1]
-let vcm2_v = v(vcm2)[length(time)-1]
-let vcm3_v = v(vcm3)[length(time)-1]
+let vcm_v = v(vcm)[length(time)-1]
+
+* REFERENCES AGAINST THEIR POWER-DOWN VALUES
+meas tran vbl_held find v(vbl) at=1.999m
+meas tran vcm_held find v(vcm) at=1.999m
+let vbl_shift_mv = (vbl_v - vbl_held)*1e3
+let vcm_shift_mv = (vcm_v - vcm_held)*1e3
 let supply_ua = -i(Vdda)[length(time)-1]*1e6
 echo ib_csa_ua = $&ib_csa_ua
 echo ib_ka_ua = $&ib_ka_ua
@@ -74,9 +81,9 @@ echo ib_int1_ua = $&ib_int1_ua
 echo ib_int2_ua = $&ib_int2_ua
 echo ib_buf_ua = $&ib_buf_ua
 echo vbl_v = $&vbl_v
-echo vcm1_v = $&vcm1_v
-echo vcm2_v = $&vcm2_v
-echo vcm3_v = $&vcm3_v
+echo vcm_v = $&vcm_v
+echo vbl_shift_mv = $&vbl_shift_mv
+echo vcm_shift_mv = $&vcm_shift_mv
 echo supply_ua = $&supply_ua
 .endc
 .end

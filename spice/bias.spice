@@ -6,9 +6,9 @@ XCWIREF IREF VSSA cparasitic c=20f
 
 * KEEP-ALIVE BRANCH
 XMNK gate_keep IREF VSSA VSSA sg13_hv_nmos w=2.4u l=4u    ; one unit, 0.5 uA
-XMPK gate_keep gate_keep VDDA VDDA sg13_hv_pmos w=4u l=4u
-XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=8u l=4u ng=2    ; 1 uA
-XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=4u l=4u    ; 0.5 uA into the string
+XMPK gate_keep gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u
+XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=40u l=20u ng=2    ; 1 uA
+XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the string
 XCWKEEP gate_keep VSSA cparasitic c=20f
 
 * ACTIVE BRANCH

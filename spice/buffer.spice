@@ -3,7 +3,7 @@
 * BIAS
 XMB IB IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1          ; reference diode, one 4 um finger per IB
 XMT TAIL IB VSSA VSSA sg13_hv_nmos w=72u l=2u ng=18      ; tail 18 x IB
-XMS OUT NS VSSA VSSA sg13_hv_nmos w=120u l=2u ng=30      ; sink 30 x IB: the feedback resistors bring about 0.21 mA into OUT
+XMS OUT NS VSSA VSSA sg13_hv_nmos w=144u l=2u ng=36      ; sink 36 x IB: the feedback resistors bring 0.14 mA into OUT, also at half bias
 
 * INPUT PAIR
 XM1 D1 INN TAIL VSSA sg13_hv_nmos w=480u l=2u ng=48      ; 960 um^2 against flicker

@@ -41,18 +41,19 @@ XCW3 OUT VSSA cparasitic c=60f
 
 .ends integrator_network
 
-* The resistor from SUM to VSSA draws VCM/rsh through rf, which lifts the output baseline by
-* VCM rf/rsh. The lift comes from ground, so it adds no reference noise.
-.subckt integrator_lifted VDDA VSSA IN OUT VCM IB RST RSTB rin=1.74k rf=4k cf=70p rsh=7.06k
+* The resistor from SUM to LOW draws VCM/rsh through rf, which lifts the output baseline by
+* VCM rf/rsh. The lift comes from ground, so it adds no reference noise. LOW is switched to VSSA
+* while the channel runs, so the resistor carries no current in power-down.
+.subckt integrator_lifted VDDA VSSA IN OUT VCM IB RST RSTB LOW rin=1.74k rf=4k cf=70p rsh=7.06k
 X1 VDDA VSSA VCM SUM OUT IB opamp
 XN VDDA VSSA IN SUM OUT RST RSTB integrator_network rin={rin} rf={rf} cf={cf}
-XL SUM VSSA lift rsh={rsh}
+XL SUM LOW VSSA lift rsh={rsh}
 .ends integrator_lifted
 
-.subckt lift SUM VSSA rsh=7.06k
+.subckt lift SUM LOW VSSA rsh=7.06k
 .param lsh={(rsh/4-35)*2.006u/260}
 XRL1 SUM RL1 VSSA rppd w=2u l={lsh} b=0
 XRL2 RL1 RL2 VSSA rppd w=2u l={lsh} b=0
 XRL3 RL2 RL3 VSSA rppd w=2u l={lsh} b=0
-XRL4 RL3 VSSA VSSA rppd w=2u l={lsh} b=0
+XRL4 RL3 LOW VSSA rppd w=2u l={lsh} b=0
 .ends lift
