@@ -69,11 +69,13 @@ XCbl VBL VSSA cap_cmim w=115u l=115u
 XCWbl VBL VSSA cparasitic c=20f
 
 * SHAPER REFERENCE
-* one node for int1, int2 and the buffer; 40 pF puts its kT/C noise below 0.15 Hz
+* one node for int1, int2 and the buffer; 80 pF puts its kT/C and the string's flicker below 0.07 Hz
 XMRcm VCM gate_plow tap_low tap_low sg13_hv_pmos w=0.5u l=14u
 XMWcmP tap_low WAKEB VCM tap_low sg13_hv_pmos w=4u l=0.4u
 XCcm1 VCM VSSA cap_cmim w=115u l=115u
 XCcm2 VCM VSSA cap_cmim w=115u l=115u
+XCcm3 VCM VSSA cap_cmim w=115u l=115u
+XCcm4 VCM VSSA cap_cmim w=115u l=115u
 XCWcm VCM VSSA cparasitic c=40f
 
 .ends
