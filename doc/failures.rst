@@ -107,6 +107,30 @@ Buffer peaking time
    With Cc of 20 pF the buffer's bandwidth gave 963 ns of peaking at slow_hot. Cc is 12 pF with a
    tail of 18 x IB and a class-AB sink; Rz of 1.3 kOhm puts the zero on the 20 pF pole (66 degrees).
 
+Reference noise gain
+   At DC OUT was 4 VCM1 - 6 VCM2 + 3 VCM3, so each filtered reference reached OUT with a gain near
+   eight. The shaper stages now share one filtered node, VCM. int2 lifts its baseline with a resistor
+   from its summing node to ground, and the buffer is an inverting unity stage around VCM, so OUT is
+   about 0.43 VCM at DC and the lift adds no reference noise.
+
+Lift current in power-down
+   The lift resistor gave the off int2 a DC path, and the power-down current rose to 167 uA (pd, tt,
+   3.6 V, 125 C). The resistor returns to VSSA through an NMOS switch on EN (3.38 uA afterwards).
+
+Buffer at half bias
+   With 4 kOhm resistors the buffer had to sink 0.21 mA at OUT, more than its 14 x IB sink at half
+   bias, so the half-bias loop had no gain. The resistors are 6 kOhm (0.14 mA, Cb 22 pF for the same
+   1.2 MHz band) and the sink is 36 x IB.
+
+Op-amp flicker noise
+   The integrator op-amp's follower noise was 122 nV/sqrt(Hz) at 100 Hz with a corner near 200 kHz,
+   set by the input pair and the loads. Both pairs are twice the area (L of 2 um) and the loads
+   four times longer, which halves it at 100 Hz.
+
+Buffer noise band
+   Cc of 60 pF with a tail of 24 x IB halved the buffer's noise band but slewed on the largest pulses
+   (linearity 0.97% FS, tt). The buffer keeps 30 pF and 18 x IB.
+
 BIAS AND LOGIC
 --------------
 
@@ -122,6 +146,24 @@ Tap switches and leakage
 Reference filters and gmin
    The back-to-back diode-connected filter pseudo-resistors (TOhm) left VBL at 6 mV in the power-down
    operating point. They are weak-inversion PMOS biased by 5 nA replicas at each tap (about 30 GOhm).
+
+Two reference strings
+   The keep-alive string held VBL at 1.473 V and the fast string drove 1.4997 V at wake-up, so the
+   held references relaxed for 0.6 s after READY. The fast string is gone. One string of 0.5 uA
+   serves both modes, WAKE (closed through power-down) ties the filters to the taps, and the unit
+   length sets 1.500 V. The references move by at most 0.42 mV between power-down and 20 us after
+   release at every corner (startup).
+
+X in power-down
+   With int1 off, X floated to 1.76 V and the pole-zero copies pulled FB up. An NMOS on ENB ties X
+   to VCM in power-down; X sits 0.03 mV from VCM and FB at 1.499 V (pd, tt, 3.6 V, 125 C).
+
+String flicker
+   The reference node was 28 uV/sqrt(Hz) at 1 Hz, the keep-alive mirror's flicker on the 2.9 MOhm
+   tap, and the band change was 50%. PMOS mirror devices of 20 um by 20 um and an 80 pF filter
+   brought it to 6.5% (noise, tt). The NMOS unit stays at one 2.4 um by 4 um finger, because a
+   long device no longer matched the reference diode and moved the taps. Four VBL filter units in
+   place of one broke the noise bench's operating point with WAKE open at tt, so VBL keeps 20 pF.
 
 Sequencer
    Icarus needed an explicit cast on an enumerated ternary, rewritten as if and else. WAKE dropped for
@@ -176,6 +218,14 @@ on the schematic, integrating 1 Hz to 1 GHz.
    band change from 15.6% to 30.8%, since the remaining noise sits lower. With 2 pF across the
    feedback ENC was 2365 e- rms, but the peaking time grew by 73 ns at tt, too much for slow_hot.
 
-What is left: reference filters with a corner well below 0.1 Hz (larger capacitors, a slower
+5. Gain partition (int1 at 2.78, int2 at 2.5 with a lift from ground, unity buffer at 6 kOhm with
+   22 pF), one reference node of 80 pF, op-amp pairs of twice the area: 1385 e- rms at 0 nA and
+   1499 e- rms at 70 nA (noise, tt), band change 6.5%, 1458 e- rms at slow_cold. The stage split
+   (own output noise less the previous stage's noise carried forward, times the gain to OUT) gives
+   the CSA 44%, int1 with the CR resistor 17%, int2 3% and the buffer 36% at tt. The CSA alone is
+   then about 920 e- rms, mostly a rising density at FB below 100 kHz. The buffer's share is the
+   op-amp's own noise over its 10 MHz band (about 8 nV/sqrt(Hz) from 3 to 20 MHz at OUT).
+
+What was left after the fourth attempt: reference filters with a corner well below 0.1 Hz (larger capacitors, a slower
 pseudo-resistor that still leaves a well-posed operating point), a band limit on the buffer and lower
 resistances in int2 and the buffer, and fold-current filters with a lower corner.
