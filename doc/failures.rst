@@ -165,6 +165,12 @@ String flicker
    long device no longer matched the reference diode and moved the taps. Four VBL filter units in
    place of one broke the noise bench's operating point with WAKE open at tt, so VBL keeps 20 pF.
 
+Operating point with WAKE open
+   The noise bench's point does not converge at slow_hot and fast_cold (transient fallback fails with
+   'timestep too small'). ngspice flags the buffer's rppd segments at slow_hot, and int1's input
+   resistor, int1's class-AB sink gate and the detector diode at fast_cold. Solving first with WAKE
+   closed converges, but ngspice starts the next point afresh, so that did not help.
+
 Sequencer
    Icarus needed an explicit cast on an enumerated ternary, rewritten as if and else. WAKE dropped for
    0.25 us in the release synchroniser at a cold start; the hold term now uses not-EN. The
