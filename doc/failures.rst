@@ -131,6 +131,12 @@ Buffer noise band
    Cc of 60 pF with a tail of 24 x IB halved the buffer's noise band but slewed on the largest pulses
    (linearity 0.97% FS, tt). The buffer keeps 30 pF and 18 x IB.
 
+Active power
+   The lift and the buffer's resistors draw 0.36 mA from int2, and the operating point at tt takes
+   11.97 mW at 3.3 V (noise bench point). A tail of 24 x IB in the integrator op-amps saved 0.3 mW
+   but lost the noise bench's operating point at tt and raised ENC at 70 nA to 1512 e- rms, so the
+   tail stays at 30 x IB.
+
 BIAS AND LOGIC
 --------------
 
