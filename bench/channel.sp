@@ -44,7 +44,7 @@ Cload out 0 20p
 set num_threads=1
 * the default reltol, because the clock edges make this the longest run by far
 option reltol=1e-3
-save v(out) v(ready) v(pd) i(vdda) v(xdut.xchan.fb) v(xdut.xchan.vbl) v(xdut.xchan.vcm1) v(xdut.xchan.vcm2) v(xdut.xchan.vcm3)
+save v(out) v(ready) v(pd) i(vdda) v(xdut.xchan.fb) v(xdut.xchan.vbl) v(xdut.xchan.vcm)
 tran 100n 8.066m 0 200n uic
 
 * FB AT THE COLD-START READY, AT THE WAKE-UP READY AND 1 MS LATER
@@ -65,7 +65,7 @@ print fb_vbl_cold_mv fb_vbl_ready_mv fb_vbl_late_mv
 * REFERENCES AT READY AGAINST THEIR HELD VALUES
 * held is the end of the power-down, 1 us before the release
 let ref_shift_mv = 0
-foreach ref vbl vcm1 vcm2 vcm3
+foreach ref vbl vcm
   meas tran held find v(xdut.xchan.$ref) at=7.049m
   meas tran woken find v(xdut.xchan.$ref) at=tready
   let shift = 1000 * abs(woken - held)
