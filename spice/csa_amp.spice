@@ -7,9 +7,9 @@ XMbsw IB_CSA ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 * 20 uA into the PMOS reference of the fold source
 XMbp1 VBPD IB_CSA VSSA VSSA sg13_hv_nmos w=10u l=2u
 XMbp2 VBPD VBPD VDDA VDDA sg13_hv_pmos w=20u l=1u
-* cascode gate references, quarter-size diodes at unit current
-XMbc1 VCP IB_CSA VSSA VSSA sg13_hv_nmos w=5u l=2u
-XMbc2 VCP VCP VDDA VDDA sg13_hv_pmos w=3u l=1u
+* PMOS cascode gate, 10 uA into rppd to ground so that M1's drain is held against VSSA, not VDDA
+XMbc2 VCP VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
+XRcp VCP VSSA VSSA rppd w=0.5u l=300u b=0
 XMbc3 VCN VCN VSSA VSSA sg13_hv_nmos w=1.25u l=2u
 XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 
@@ -23,8 +23,8 @@ XMwbp VBPD WAKEB VBP VDDA sg13_hv_pmos w=4u l=0.4u
 XCbp VBP VDDA cap_cmim w=81.6u l=81.6u
 XRfc1 VCP RFC1 VSSA rppd w=0.5u l=480u b=0
 XRfc2 RFC1 VCPF VSSA rppd w=0.5u l=480u b=0
-XMwbc VCP WAKEB VCPF VDDA sg13_hv_pmos w=4u l=0.4u
-XCbc VCPF VDDA cap_cmim w=81.6u l=81.6u
+XMwbc VCP WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
+XCbc VCPF VSSA cap_cmim w=81.6u l=81.6u
 XRfn1 IB_CSA RFN1 VSSA rppd w=0.5u l=480u b=0
 XRfn2 RFN1 VBNF VSSA rppd w=0.5u l=480u b=0
 XMwbn IB_CSA WAKE VBNF VSSA sg13_hv_nmos w=2u l=0.45u
@@ -33,27 +33,33 @@ XCbn VBNF VSSA cap_cmim w=81.6u l=81.6u
 * power-down clamps
 XMpdp1 VBP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpdn2 VBNF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XMpdp2 VCPF EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpdn1 VCN ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
 * FOLD SOURCE
 * 1.65 mA, long and wide for low gm and a 0.25 V overdrive
 XMps D VBP VDDA VDDA sg13_hv_pmos w=1650u l=1u ng=66
-* PMOS cascode, 0.25 mA of fold current
-XMpc A VCPF D VDDA sg13_hv_pmos w=400u l=0.4u ng=20
+* PMOS cascode, 0.25 mA of fold current, well on its source so VDDA does not move it through the body
+XMpc A VCPF D D sg13_hv_pmos w=400u l=0.4u ng=20
 
 * FOLD SINK
-* 0.25 mA, large overdrive for low noise
-XMns NS VBNF VSSA VSSA sg13_hv_nmos w=125u l=2u ng=5
-XMnc A VCN NS VSSA sg13_hv_nmos w=100u l=0.45u ng=10
+* 0.3 mA, the fold current and the level shift, large overdrive for low noise
+XMns NS VBNF VSSA VSSA sg13_hv_nmos w=150u l=2u ng=6
+XMnc A VCN NS VSSA sg13_hv_nmos w=120u l=0.45u ng=12
 * compensation, keeps the crossing below the fold-node pole
 XCa A VSSA cap_cmim w=81.6u l=81.6u
 * node A held low in power-down so the follower is off
 XMpda A ENB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 
+* LEVEL SHIFT
+* 50 uA through 12 kOhm puts node A 0.6 V below the follower gate, which leaves the fold 0.6 V more at 3.0 V
+XMls AG VBP VDDA VDDA sg13_hv_pmos w=50u l=1u ng=2
+XRls AG A VSSA rppd w=2u l=92u b=0
+* bypass, keeps the shift's pole out of the CSA loop
+XCls AG A cap_cmim w=36.5u l=36.5u
+
 * FOLLOWER
 * 0.4 mA sink covers the CR resistor current of the largest pulse
-XMfo VDDA A AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
+XMfo VDDA AG AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
 XMfs AOUT IB_CSA VSSA VSSA sg13_hv_nmos w=200u l=2u ng=10
 
 * GATE SERVO
@@ -104,6 +110,7 @@ XMfrs VGF IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
 * WIRE LOADS
 XCwa A VSSA cparasitic c=100f
+XCwag AG VSSA cparasitic c=50f
 XCwo AOUT VSSA cparasitic c=200f
 XCws VSRV VSSA cparasitic c=100f
 .ends csa_amp
