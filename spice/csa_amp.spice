@@ -7,9 +7,17 @@ XMbsw IB_CSA ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 * 20 uA into the PMOS reference of the fold source
 XMbp1 VBPD IB_CSA VSSA VSSA sg13_hv_nmos w=10u l=2u
 XMbp2 VBPD VBPD VDDA VDDA sg13_hv_pmos w=20u l=1u
-* PMOS cascode gate, 10 uA into rppd to ground so that M1's drain is held against VSSA, not VDDA
-XMbc2 VCP VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
-XRcp VCP VSSA VSSA rppd w=0.5u l=300u b=0
+* Fold cascode gate, 10 uA into rppd, so that M1's drain is held against VSSA, not VDDA. The source
+* is cascoded and gated from the filtered VBP, because IB_CSA and a plain mirror's output conductance
+* both put several percent of VDDA's ripple on VCP.
+XMbc2 VCPM VBP VDDA VDDA sg13_hv_pmos w=10u l=1u
+XMbc6 VCP VCS VCPM VDDA sg13_hv_pmos w=40u l=0.4u ng=2
+XRcp VCP VSSA VSSA rppd w=0.5u l=290u b=0
+* fold source cascode gate, referenced to VDDA, so the source's drain follows VDDA and its gate
+* capacitance loads VBP with no division against ground
+XMbs1 VCS VBNF VSSA VSSA sg13_hv_nmos w=5u l=2u
+XMbs2 VCS VCS VDDA VDDA sg13_hv_pmos w=2u l=1u
+XCbs VCS VDDA cap_cmim w=81.6u l=81.6u
 XMbc3 VCN VCN VSSA VSSA sg13_hv_nmos w=1.25u l=2u
 XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 
@@ -17,10 +25,14 @@ XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 * The reference chain's noise, mirrored up to 1.65 mA and 0.25 mA, was most of the in-band noise at
 * OUT, so the fold source, its cascode and the sink gates sit behind 500 kOhm and 10 pF (32 kHz).
 * WAKE bypasses them, because the 5 us time constant is longer than the wake-up allows.
-XRfp1 VBPD RFP1 VSSA rppd w=0.5u l=480u b=0
-XRfp2 RFP1 VBP VSSA rppd w=0.5u l=480u b=0
+* drawn over an n-well on VDDA, so their capacitance to the well does not divide VBP against ground
+XRfp1 VBPD RFP1 VDDA rppd w=0.5u l=480u b=0
+XRfp2 RFP1 VBP VDDA rppd w=0.5u l=480u b=0
 XMwbp VBPD WAKEB VBP VDDA sg13_hv_pmos w=4u l=0.4u
-XCbp VBP VDDA cap_cmim w=81.6u l=81.6u
+* 30 pF, so the filter's parasitics to ground leave VBP within 0.1% of VDDA's ripple
+XCbp1 VBP VDDA cap_cmim w=81.6u l=81.6u
+XCbp2 VBP VDDA cap_cmim w=81.6u l=81.6u
+XCbp3 VBP VDDA cap_cmim w=81.6u l=81.6u
 XRfc1 VCP RFC1 VSSA rppd w=0.5u l=480u b=0
 XRfc2 RFC1 VCPF VSSA rppd w=0.5u l=480u b=0
 XMwbc VCP WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
@@ -34,10 +46,12 @@ XCbn VBNF VSSA cap_cmim w=81.6u l=81.6u
 XMpdp1 VBP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpdn2 VBNF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 XMpdn1 VCN ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XMpdp4 VCS EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 
 * FOLD SOURCE
 * 1.65 mA, long and wide for low gm and a 0.25 V overdrive
-XMps D VBP VDDA VDDA sg13_hv_pmos w=1650u l=1u ng=66
+XMps E VBP VDDA VDDA sg13_hv_pmos w=1650u l=1u ng=66
+XMpsc D VCS E VDDA sg13_hv_pmos w=1650u l=0.4u ng=66
 * PMOS cascode, 0.25 mA of fold current, well on its source so VDDA does not move it through the body
 XMpc A VCPF D D sg13_hv_pmos w=400u l=0.4u ng=20
 
