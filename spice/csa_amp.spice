@@ -77,16 +77,24 @@ XMfo VDDA AG AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
 XMfs AOUT IB_CSA VSSA VSSA sg13_hv_nmos w=200u l=2u ng=10
 
 * GATE SERVO
-* finite gain near one, so Rp Cc is the only integrator; 20 uA tail and a 1:4 mirror give
+* finite gain, so Rp Cc is the only integrator; 20 uA tail and a 1:4 mirror give
 * +-40 uA into the gate while WAKE is closed, enough to charge Cc in a few microseconds
 XMst ST IB_CSA VSSA VSSA sg13_hv_nmos w=10u l=2u
-XMs1 SP FB ST VSSA sg13_hv_nmos w=20u l=1u
+XMs1 SP SVG ST VSSA sg13_hv_nmos w=20u l=1u
+* lag network on the servo input, a third of the gain above 160 kHz, so the higher DC gain does not
+* push the WAKE loop's crossing into the CSA's own poles
+XRsv1 FB SVG VSSA rppd w=0.5u l=385u b=0
+XRsv2 SVG SVZ VSSA rppd w=0.5u l=192u b=0
+XCsv SVZ VSSA cap_cmim w=81.6u l=81.6u
 XMs2 SN VBL ST VSSA sg13_hv_nmos w=20u l=1u
 XMsl1 SP SP VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMsl2 SN SN VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMsm VSRV SP VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4
-* output diode near the current density of M1, trimmed so FB sits at VBL
-XMsd VSRV VSRV SDS VSSA sg13_hv_nmos w=1000u l=0.45u ng=100
+* A fixed 28 uA sink leaves 12 uA of the 40 uA in the output diode. The diode's lower current raises
+* the servo's gain about threefold, so the gate that the fold needs costs FB a few millivolts at any
+* corner instead of 75 mV; less current moves the diode's pole into the WAKE loop's crossing.
+XMsk VSRV IB_CSA VSSA VSSA sg13_hv_nmos w=14u l=2u ng=2
+XMsd VSRV VSRV SDS VSSA sg13_hv_nmos w=192u l=0.45u ng=24
 * opened in power-down so that VGHOLD alone sets VSRV
 XMsdsw SDS EN VSSA VSSA sg13_hv_nmos w=100u l=0.45u ng=10
 XMpdp3 SP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
