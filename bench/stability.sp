@@ -8,7 +8,7 @@
 .include ../spice/integrator.spice
 .include ../spice/buffer.spice
 
-.param vdd=3.3 vddd=1.2 cdet=32p
+.param vdd=3.3 vddd=1.2 cdet=32p ileak=0
 .param tv=1 ti=0
 
 * Every loop is broken by a pair VP_<loop> and IP_<loop> at node tp_<loop>. The voltage source runs
@@ -17,6 +17,9 @@
 
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}
+* detector bias of the servo loops, whose leakage runs through Mf as in the channel
+VHV hv 0 20
+.model dleak d(is={ileak+1f} n=1 xti=0 eg=0.1)
 VVBL vbl 0 1.5
 VVCM1 vcm1 0 1.5
 VVCM2 vcm2 0 1.8
@@ -60,6 +63,7 @@ XR2_csa_reset r1_csa_reset vcm1 0 rppd w=2u l=13.54u b=0
 
 * GATE SERVO LOOP, WAKE OPEN, BROKEN AT THE SERVO OUTPUT
 Cdet_servo in_servo 0 {max(cdet,1f)}
+Dleak_servo in_servo hv dleak
 Vrst_servo rst_servo 0 0
 Vrstb_servo rstb_servo 0 {vdd}
 Vwake_servo wake_servo 0 0
@@ -76,6 +80,7 @@ XR2_servo r1_servo vcm1 0 rppd w=2u l=13.54u b=0
 
 * GATE SERVO LOOP WITH WAKE CLOSED
 Cdet_servo_wake in_servo_wake 0 {max(cdet,1f)}
+Dleak_servo_wake in_servo_wake hv dleak
 Vrst_servo_wake rst_servo_wake 0 0
 Vrstb_servo_wake rstb_servo_wake 0 {vdd}
 Vwake_servo_wake wake_servo_wake 0 {vdd}
@@ -92,6 +97,7 @@ XR2_servo_wake r1_servo_wake vcm1 0 rppd w=2u l=13.54u b=0
 
 * GATE SERVO LOOP WITH WAKE AND RESET CLOSED
 Cdet_servo_wake_reset in_servo_wake_reset 0 {max(cdet,1f)}
+Dleak_servo_wake_reset in_servo_wake_reset hv dleak
 Vrst_servo_wake_reset rst_servo_wake_reset 0 {vdd}
 Vrstb_servo_wake_reset rstb_servo_wake_reset 0 0
 Vwake_servo_wake_reset wake_servo_wake_reset 0 {vdd}
@@ -164,9 +170,12 @@ foreach loop $loops
 end
 
 * CURRENT INJECTION
-alterparam tv=0
-alterparam ti=1
-reset
+* The injection moves by alter, not by alterparam and reset, so that the second operating point
+* starts from the first one's solution; from scratch it fell back on a transient at fast_cold.
+foreach loop $loops
+  alter vp_$loop acmag=0
+  alter ip_$loop acmag=1
+end
 ac dec 20 1m 1g
 
 * LOOP GAINS
