@@ -112,11 +112,12 @@ XMkl1 KP KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 XMkl2 FB KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 
 * GATE HOLD IN POWER-DOWN
-* 0.25 uA replica near M1's density, trimmed to the operating gate at tt, drives VSRV while the servo is off
+* 0.25 uA replica near M1's density, drives VSRV while the servo is off. Its width puts it within
+* about 6 mV of the operating gate at the four corners, which the charge on Cc sees at wake-up.
 XMgh1 GHP GHP VDDA VDDA sg13_hv_pmos w=1u l=4u
 XMgh2 GHP IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=8u
 XMgh3 VGHOLD GHP VDDA VDDA sg13_hv_pmos w=1u l=4u
-XMgh4 VGHOLD VGHOLD VSSA VSSA sg13_hv_nmos w=5.9u l=0.45u
+XMgh4 VGHOLD VGHOLD VSSA VSSA sg13_hv_nmos w=2.7u l=0.45u
 XMghn VGHOLD ENB VSRV VSSA sg13_hv_nmos w=1u l=0.45u
 XMghp VGHOLD EN VSRV VDDA sg13_hv_pmos w=2u l=0.4u
 
