@@ -33,9 +33,11 @@ XMwbp VBPD WAKEB VBP VDDA sg13_hv_pmos w=4u l=0.4u
 XCbp1 VBP VDDA cap_cmim w=81.6u l=81.6u
 XCbp2 VBP VDDA cap_cmim w=81.6u l=81.6u
 XCbp3 VBP VDDA cap_cmim w=81.6u l=81.6u
-XRfc1 VCP RFC1 VSSA rppd w=0.5u l=480u b=0
+* opened in power-down, so the filter keeps VCPF and M1's drain comes back to its level at wake-up
+XMenc VCP EN VCPH VSSA sg13_hv_nmos w=2u l=0.45u
+XRfc1 VCPH RFC1 VSSA rppd w=0.5u l=480u b=0
 XRfc2 RFC1 VCPF VSSA rppd w=0.5u l=480u b=0
-XMwbc VCP WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
+XMwbc VCPH WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
 XCbc VCPF VSSA cap_cmim w=81.6u l=81.6u
 XRfn1 IB_CSA RFN1 VSSA rppd w=0.5u l=480u b=0
 XRfn2 RFN1 VBNF VSSA rppd w=0.5u l=480u b=0
