@@ -62,13 +62,63 @@ CSA margin at 0 pF
    compensation at node A went from 4 pF to 10 pF, giving 70 degrees at 0 pF.
 
 Headroom at slow_hot
-   At 3.0 V and 125 C node A sits at 2.60 V with the fold node at 2.69 V, so the PMOS cascode has
-   90 mV across it and the CSA loses open-loop gain: a 5 MeV step reads 36 mV instead of 50 mV
-   (csa_step, slow_hot), which costs sensitivity, linearity and the wake-up peak at slow_hot. One
-   attempt doubled the fold source to 3300 um, raised the cascode gate and widened the follower to
-   1200 um. The cascode then had 270 mV, the 5 MeV step read 43.7 mV and the slow_hot gain rose from
-   11.6 to 14.5 mV/MeV (gain), but the stability bench's operating point with WAKE open no longer
-   converged at tt, so the change was not kept. This stays open.
+   At 3.0 V and 125 C node A sat at 2.60 V with the fold node at 2.69 V, so the PMOS cascode had
+   90 mV across it and the CSA lost open-loop gain: a 5 MeV step read 36 mV instead of 50 mV
+   (csa_step, slow_hot). One attempt doubled the fold source to 3300 um, raised the cascode gate and
+   widened the follower to 1200 um. The cascode then had 270 mV and the slow_hot gain rose from 11.6
+   to 14.5 mV/MeV (gain), but the stability bench's operating point with WAKE open no longer
+   converged at tt, so that change was not kept. Node A now sits 0.6 V below the follower gate (50 uA
+   through 12 kOhm), at 1.8 to 2.0 V. The 5 MeV step reads 46.3 mV at slow_hot and 44.9 mV at
+   slow_cold (csa_step, Cf at wcs), and the channel gives 14.56 and 14.73 mV/MeV (gain, no mismatch).
+
+Level shift pole
+   The 12 kOhm shift with the follower's gate capacitance put a pole near the CSA crossing, and the
+   margin at 0 pF fell to 32 degrees (stability, tt). A 2 pF capacitor across the resistor restored
+   73 degrees.
+
+Supply rejection
+   VDDA reached OUT with a gain of 1.80 at 400 kHz, because the fold cascode gate was filtered to
+   VDDA and M1's drain followed the supply into its gate-drain capacitance. The cascode gate is now
+   10 uA into rppd to ground, which gave 0.22 at 400 kHz (psrr, tt). The rest came in four steps:
+   - The cascode's well was on VDDA, so the body effect moved the drain. Its well is on its source.
+   - VBP, filtered to VDDA, missed 2.1% of the ripple because the fold source's gate-drain
+     capacitance sees the quiet drain, and 13 mS turned that into 0.27 mA. The fold source is
+     cascoded with a gate referenced to VDDA, VBP has 30 pF, and the filter resistors are drawn over
+     an n-well on VDDA. VBP now follows within 0.07%.
+   - A plain PMOS mirror into the cascode gate's resistor carried 6.8% of the ripple through its
+     output conductance, and IB_CSA carries 0.4% of it from the bias cell. The mirror is cascoded and
+     gated from the filtered VBP.
+   - FB now follows VDDA at 0.0023 at 100 and 400 kHz (psrr, tt), against 0.76. OUT is 0.029,
+     0.021 and 0.028 at 100 kHz, 400 kHz and 1 MHz; most of that comes from the shaper references
+     (VCM1 and VCM2 follow VDDA at 0.6 to 0.9%), and 0.095 at slow_hot.
+
+Servo offset at the corners
+   The servo's gain near one left FB 70 to 130 mV from VBL at the corners once the fold currents
+   changed, since its output diode was trimmed to one operating point. A fixed 28 uA sink now leaves
+   12 uA in the diode, a gain near three, and FB sits 8.5 mV below to 7 mV above VBL at the four
+   corners (operating point, WAKE closed). The WAKE loop then crossed higher and kept 45.6 degrees at
+   fast_cold with 32 pF. A 10 pF capacitor on VSRV made that 24.7 degrees. A lag network on the
+   servo input (a third of the gain above 160 kHz) gives 65.8 degrees (stability, fast_cold).
+
+Gate node leakage
+   The PMOS WAKE switch in csa_core, with its well and gate on VDDA, leaks 1.1 pA at fast_cold and
+   10 pA at slow_hot into G. Across the 55 GOhm pseudo-resistor that put VSRV 60 to 70 mV below G and
+   FB 40 mV low with WAKE open at slow_hot, and at fast_cold the servo loop gain stayed below one. The
+   pseudo-resistor's replica now sets about 0.5 GOhm (Rp Cc still 60 ms), and FB sits within 12 mV of
+   VBL with WAKE open at every corner. Dropping that PMOS, or putting its well on VSRV, would remove
+   the leak at its source.
+
+Stability bench operating point
+   The second operating point, after alterparam and reset, fell back on a transient at fast_cold.
+   The second injection now moves by alter, and every corner converges without the fallback.
+
+Power-down hold
+   The gate hold replica sat 9 to 29 mV below the operating gate, which lands on Cc at wake-up
+   because WAKE holds G at the replica through power-down. Its width now puts it within 1 to 11 mV.
+   With X held at 1.5 V in power-down (a scratch emulation of the shaper's fix), the hold bench gives
+   FB - VBL of -11.6 mV at READY and -2.4 mV 1 ms later (tt, 0 nA). The error at READY is M1's drain
+   still 41 mV low when WAKE opens, through the gate-drain capacitance. The cascode gate's filter is
+   now opened in power-down; dropping its WAKE bypass instead gave -74 mV at READY.
 
 Power-down current read during start-up
    The power-down bench took its current 20 to 40 us after power-up, while the 0.5 uA keep-alive
