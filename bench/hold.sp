@@ -6,15 +6,16 @@
 .include sg13g2_stdcell.spice
 .param vdd=3.3 vddd=1.2 ileak=0 cdet=32p
 .param ramp=1
-.param cold=5m pd=2m
+.param cold=1m pd=2m
 
 .include fixture.inc
 .include ../spice/channel.spice
 
 * TIMELINE
-* the sequencer's states with no clock: bias 5 us, cold reset 20 us, cold WAKE of 5 ms, 200 us active,
+* the sequencer's states with no clock: bias 5 us, cold reset 20 us, cold WAKE of 1 ms, 200 us active,
 * power-down, then bias 5 us and WAKE 3 us with WAKE held through power-down, RST_SH 0.1 us later,
-* READY 5 us on
+* READY 5 us on. The cold WAKE is 1 ms, not the sequencer's 5 ms: with 5 ms the 70 nA run stalled at
+* the release (timestep too small), and at 70 nA FB is still settling when power-down starts.
 .param ten=2u
 .param trst=ten+5u
 .param tcold=trst+20u
@@ -52,7 +53,7 @@ Berr err 0 v=1000*(v(xdut.fb)-v(xdut.vbl))
 set num_threads=1
 option reltol=1e-3
 save v(err) v(xdut.fb) v(xdut.vbl) v(in) v(xdut.xcsa.xcore.g) v(xdut.x)
-* stop time: tlate with cold=5m and pd=2m, plus 10 us; a 100 ns step limit carries the wake-up, where longer steps stalled
-tran 10n 8.25m 0 100n uic
+* stop time: tlate with cold=1m and pd=2m, plus 10 us; a 100 ns step limit carries the wake-up, where longer steps stalled
+tran 10n 4.25m 0 100n uic
 .endc
 .end
