@@ -119,6 +119,9 @@ Power-down hold
    FB - VBL of -11.6 mV at READY and -2.4 mV 1 ms later (tt, 0 nA). The error at READY is M1's drain
    still 41 mV low when WAKE opens, through the gate-drain capacitance. The cascode gate's filter is
    now opened in power-down; dropping its WAKE bypass instead gave -74 mV at READY.
+   With the sequencer's 5 ms cold WAKE the 70 nA run stopped at the release (timestep too small at a
+   100 ns step limit), so the bench keeps a 1 ms cold WAKE. At 70 nA, with X held, it gives -13.1 mV
+   at READY and -0.5 mV 1 ms later (tt), and FB is still 56 mV low when power-down starts.
 
 Power-down current read during start-up
    The power-down bench took its current 20 to 40 us after power-up, while the 0.5 uA keep-alive
