@@ -7,9 +7,17 @@ XMbsw IB_CSA ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 * 20 uA into the PMOS reference of the fold source
 XMbp1 VBPD IB_CSA VSSA VSSA sg13_hv_nmos w=10u l=2u
 XMbp2 VBPD VBPD VDDA VDDA sg13_hv_pmos w=20u l=1u
-* cascode gate references, quarter-size diodes at unit current
-XMbc1 VCP IB_CSA VSSA VSSA sg13_hv_nmos w=5u l=2u
-XMbc2 VCP VCP VDDA VDDA sg13_hv_pmos w=3u l=1u
+* Fold cascode gate, 10 uA into rppd, so that M1's drain is held against VSSA, not VDDA. The source
+* is cascoded and gated from the filtered VBP, because IB_CSA and a plain mirror's output conductance
+* both put several percent of VDDA's ripple on VCP.
+XMbc2 VCPM VBP VDDA VDDA sg13_hv_pmos w=10u l=1u
+XMbc6 VCP VCS VCPM VDDA sg13_hv_pmos w=40u l=0.4u ng=2
+XRcp VCP VSSA VSSA rppd w=0.5u l=290u b=0
+* fold source cascode gate, referenced to VDDA, so the source's drain follows VDDA and its gate
+* capacitance loads VBP with no division against ground
+XMbs1 VCS VBNF VSSA VSSA sg13_hv_nmos w=5u l=2u
+XMbs2 VCS VCS VDDA VDDA sg13_hv_pmos w=2u l=1u
+XCbs VCS VDDA cap_cmim w=81.6u l=81.6u
 XMbc3 VCN VCN VSSA VSSA sg13_hv_nmos w=1.25u l=2u
 XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 
@@ -17,14 +25,20 @@ XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 * The reference chain's noise, mirrored up to 1.65 mA and 0.25 mA, was most of the in-band noise at
 * OUT, so the fold source, its cascode and the sink gates sit behind 500 kOhm and 10 pF (32 kHz).
 * WAKE bypasses them, because the 5 us time constant is longer than the wake-up allows.
-XRfp1 VBPD RFP1 VSSA rppd w=0.5u l=480u b=0
-XRfp2 RFP1 VBP VSSA rppd w=0.5u l=480u b=0
+* drawn over an n-well on VDDA, so their capacitance to the well does not divide VBP against ground
+XRfp1 VBPD RFP1 VDDA rppd w=0.5u l=480u b=0
+XRfp2 RFP1 VBP VDDA rppd w=0.5u l=480u b=0
 XMwbp VBPD WAKEB VBP VDDA sg13_hv_pmos w=4u l=0.4u
-XCbp VBP VDDA cap_cmim w=81.6u l=81.6u
-XRfc1 VCP RFC1 VSSA rppd w=0.5u l=480u b=0
+* 30 pF, so the filter's parasitics to ground leave VBP within 0.1% of VDDA's ripple
+XCbp1 VBP VDDA cap_cmim w=81.6u l=81.6u
+XCbp2 VBP VDDA cap_cmim w=81.6u l=81.6u
+XCbp3 VBP VDDA cap_cmim w=81.6u l=81.6u
+* opened in power-down, so the filter keeps VCPF and M1's drain comes back to its level at wake-up
+XMenc VCP EN VCPH VSSA sg13_hv_nmos w=2u l=0.45u
+XRfc1 VCPH RFC1 VSSA rppd w=0.5u l=480u b=0
 XRfc2 RFC1 VCPF VSSA rppd w=0.5u l=480u b=0
-XMwbc VCP WAKEB VCPF VDDA sg13_hv_pmos w=4u l=0.4u
-XCbc VCPF VDDA cap_cmim w=81.6u l=81.6u
+XMwbc VCPH WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
+XCbc VCPF VSSA cap_cmim w=81.6u l=81.6u
 XRfn1 IB_CSA RFN1 VSSA rppd w=0.5u l=480u b=0
 XRfn2 RFN1 VBNF VSSA rppd w=0.5u l=480u b=0
 XMwbn IB_CSA WAKE VBNF VSSA sg13_hv_nmos w=2u l=0.45u
@@ -33,40 +47,56 @@ XCbn VBNF VSSA cap_cmim w=81.6u l=81.6u
 * power-down clamps
 XMpdp1 VBP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpdn2 VBNF ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XMpdp2 VCPF EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMpdn1 VCN ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XMpdp4 VCS EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 
 * FOLD SOURCE
 * 1.65 mA, long and wide for low gm and a 0.25 V overdrive
-XMps D VBP VDDA VDDA sg13_hv_pmos w=1650u l=1u ng=66
-* PMOS cascode, 0.25 mA of fold current
-XMpc A VCPF D VDDA sg13_hv_pmos w=400u l=0.4u ng=20
+XMps E VBP VDDA VDDA sg13_hv_pmos w=1650u l=1u ng=66
+XMpsc D VCS E VDDA sg13_hv_pmos w=1650u l=0.4u ng=66
+* PMOS cascode, 0.25 mA of fold current, well on its source so VDDA does not move it through the body
+XMpc A VCPF D D sg13_hv_pmos w=400u l=0.4u ng=20
 
 * FOLD SINK
-* 0.25 mA, large overdrive for low noise
-XMns NS VBNF VSSA VSSA sg13_hv_nmos w=125u l=2u ng=5
-XMnc A VCN NS VSSA sg13_hv_nmos w=100u l=0.45u ng=10
+* 0.3 mA, the fold current and the level shift, large overdrive for low noise
+XMns NS VBNF VSSA VSSA sg13_hv_nmos w=150u l=2u ng=6
+XMnc A VCN NS VSSA sg13_hv_nmos w=120u l=0.45u ng=12
 * compensation, keeps the crossing below the fold-node pole
 XCa A VSSA cap_cmim w=81.6u l=81.6u
 * node A held low in power-down so the follower is off
 XMpda A ENB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 
+* LEVEL SHIFT
+* 50 uA through 12 kOhm puts node A 0.6 V below the follower gate, which leaves the fold 0.6 V more at 3.0 V
+XMls AG VBP VDDA VDDA sg13_hv_pmos w=50u l=1u ng=2
+XRls AG A VSSA rppd w=2u l=92u b=0
+* bypass, keeps the shift's pole out of the CSA loop
+XCls AG A cap_cmim w=36.5u l=36.5u
+
 * FOLLOWER
 * 0.4 mA sink covers the CR resistor current of the largest pulse
-XMfo VDDA A AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
+XMfo VDDA AG AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
 XMfs AOUT IB_CSA VSSA VSSA sg13_hv_nmos w=200u l=2u ng=10
 
 * GATE SERVO
-* finite gain near one, so Rp Cc is the only integrator; 20 uA tail and a 1:4 mirror give
+* finite gain, so Rp Cc is the only integrator; 20 uA tail and a 1:4 mirror give
 * +-40 uA into the gate while WAKE is closed, enough to charge Cc in a few microseconds
 XMst ST IB_CSA VSSA VSSA sg13_hv_nmos w=10u l=2u
-XMs1 SP FB ST VSSA sg13_hv_nmos w=20u l=1u
+XMs1 SP SVG ST VSSA sg13_hv_nmos w=20u l=1u
+* lag network on the servo input, a third of the gain above 160 kHz, so the higher DC gain does not
+* push the WAKE loop's crossing into the CSA's own poles
+XRsv1 FB SVG VSSA rppd w=0.5u l=385u b=0
+XRsv2 SVG SVZ VSSA rppd w=0.5u l=192u b=0
+XCsv SVZ VSSA cap_cmim w=81.6u l=81.6u
 XMs2 SN VBL ST VSSA sg13_hv_nmos w=20u l=1u
 XMsl1 SP SP VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMsl2 SN SN VDDA VDDA sg13_hv_pmos w=4u l=2u
 XMsm VSRV SP VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4
-* output diode near the current density of M1, trimmed so FB sits at VBL
-XMsd VSRV VSRV SDS VSSA sg13_hv_nmos w=1000u l=0.45u ng=100
+* A fixed 28 uA sink leaves 12 uA of the 40 uA in the output diode. The diode's lower current raises
+* the servo's gain about threefold, so the gate that the fold needs costs FB a few millivolts at any
+* corner instead of 75 mV; less current moves the diode's pole into the WAKE loop's crossing.
+XMsk VSRV IB_CSA VSSA VSSA sg13_hv_nmos w=14u l=2u ng=2
+XMsd VSRV VSRV SDS VSSA sg13_hv_nmos w=192u l=0.45u ng=24
 * opened in power-down so that VGHOLD alone sets VSRV
 XMsdsw SDS EN VSSA VSSA sg13_hv_nmos w=100u l=0.45u ng=10
 XMpdp3 SP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
@@ -84,17 +114,19 @@ XMkl1 KP KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 XMkl2 FB KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 
 * GATE HOLD IN POWER-DOWN
-* 0.25 uA replica near M1's density, trimmed to the operating gate at tt, drives VSRV while the servo is off
+* 0.25 uA replica near M1's density, drives VSRV while the servo is off. Its width puts it within
+* about 6 mV of the operating gate at the four corners, which the charge on Cc sees at wake-up.
 XMgh1 GHP GHP VDDA VDDA sg13_hv_pmos w=1u l=4u
 XMgh2 GHP IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=8u
 XMgh3 VGHOLD GHP VDDA VDDA sg13_hv_pmos w=1u l=4u
-XMgh4 VGHOLD VGHOLD VSSA VSSA sg13_hv_nmos w=5.9u l=0.45u
+XMgh4 VGHOLD VGHOLD VSSA VSSA sg13_hv_nmos w=2.7u l=0.45u
 XMghn VGHOLD ENB VSRV VSSA sg13_hv_nmos w=1u l=0.45u
 XMghp VGHOLD EN VSRV VDDA sg13_hv_pmos w=2u l=0.4u
 
 * PSEUDO-RESISTOR BIAS
-* 25 nA weak-inversion replica at VSRV; the gate pseudo-resistor is this device scaled down
-XMpq VSRV VGREP VGREP VSRV sg13_hv_pmos w=20u l=0.4u
+* 25 nA weak-inversion replica at VSRV; the gate pseudo-resistor is this device scaled down to about
+* 3 GOhm. At 55 GOhm the gate node's own leakage put 60 to 70 mV across it at 125 C and at -40 C.
+XMpq VSRV VGREP VGREP VSRV sg13_hv_pmos w=0.5u l=1u
 XMpqs VGREP IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
 * MF GATE BIAS
@@ -104,6 +136,7 @@ XMfrs VGF IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
 * WIRE LOADS
 XCwa A VSSA cparasitic c=100f
+XCwag AG VSSA cparasitic c=50f
 XCwo AOUT VSSA cparasitic c=200f
 XCws VSRV VSSA cparasitic c=100f
 .ends csa_amp
