@@ -30,12 +30,19 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-save v(out)
+save v(out) v(xdut.fb) v(xdut.vbl)
 * a 5 ns step limit keeps the WAKE release from stalling the step control in some mismatch samples
 tran 2n 9u 0 5n
 set wr_singlescale
 set wr_vecnames
 let v = v(out)
 wrdata gain.dat v
+
+* OFFSETS BEFORE THE CHARGE
+meas tran fb_before find v(xdut.fb) at=5.9u
+meas tran vbl_before find v(xdut.vbl) at=5.9u
+meas tran baseline_v find v(out) at=5.9u
+let fb_offset_mv = 1000 * (fb_before - vbl_before)
+print fb_offset_mv
 .endc
 .end

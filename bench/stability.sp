@@ -119,7 +119,7 @@ IIB1 vdda ib1 dc 10u
 XA1 vdda 0 vcm1 sum1 aout1 ib1 opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
-XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.8k cf=30.8p
+XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L vdda ib1l dc 5u
 XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
 XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
@@ -128,7 +128,7 @@ XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=242u l=242u
 IIB2D vdda ib2d dc 10u
-XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb integrator rin=2.73k rf=7.8k cf=30.8p
+XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb integrator rin=2.73k rf=7.88k cf=30.48p
 IIB2 vdda ib2 dc 5u
 XA2 vdda 0 vcm1 sum2 aout2 ib2 opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
@@ -138,7 +138,7 @@ XLIFT2 sum2 0 0 lift rsh=7.06k
 IIB2L vdda ib2l dc 10u
 XRI2L tp_int2 inn2l 0 rppd w=2u l=46.0u b=0
 XRF2L inn2l l2 0 rppd w=2u l=46.0u b=0
-XCF2L inn2l l2 cap_cmim w=121.1u l=121.1u
+XCF2L inn2l l2 cap_cmim w=85.64u l=85.64u
 XL2 vdda 0 vcm1 inn2l l2 ib2l buffer
 CL2 l2 0 20p
 
@@ -152,7 +152,7 @@ CL3 aout3 0 20p
 VP_BUF tp_buf aout3 dc 0 ac {tv}
 IP_BUF 0 tp_buf dc 0 ac {ti}
 XRF3 inn3 tp_buf 0 rppd w=2u l=46.0u b=0
-XCF3 inn3 tp_buf cap_cmim w=121.1u l=121.1u
+XCF3 inn3 tp_buf cap_cmim w=85.64u l=85.64u
 XCW3 inn3 0 cparasitic c=30f
 XCW4 aout3 0 cparasitic c=100f
 
@@ -165,7 +165,7 @@ IIB1_half vdda ib1_half dc 5u
 XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half opamp
 VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
-XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.8k cf=30.8p
+XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L_half vdda ib1l_half dc 2.5u
 XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
 XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
@@ -174,7 +174,7 @@ XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
 VFB2_half fb2_half 0 1.5
 XCD2_half fb2_half x2_half cap_cmim w=242u l=242u
 IIB2D_half vdda ib2d_half dc 5u
-XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb integrator rin=2.73k rf=7.8k cf=30.8p
+XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb integrator rin=2.73k rf=7.88k cf=30.48p
 IIB2_half vdda ib2_half dc 2.5u
 XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half opamp
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
@@ -184,7 +184,7 @@ XLIFT2_half sum2_half 0 0 lift rsh=7.06k
 IIB2L_half vdda ib2l_half dc 5u
 XRI2L_half tp_int2_half inn2l_half 0 rppd w=2u l=46.0u b=0
 XRF2L_half inn2l_half l2_half 0 rppd w=2u l=46.0u b=0
-XCF2L_half inn2l_half l2_half cap_cmim w=121.1u l=121.1u
+XCF2L_half inn2l_half l2_half cap_cmim w=85.64u l=85.64u
 XL2_half vdda 0 vcm1 inn2l_half l2_half ib2l_half buffer
 CL2_half l2_half 0 20p
 
@@ -198,7 +198,7 @@ CL3_half aout3_half 0 20p
 VP_BUF_HALF tp_buf_half aout3_half dc 0 ac {tv}
 IP_BUF_HALF 0 tp_buf_half dc 0 ac {ti}
 XRF3_half inn3_half tp_buf_half 0 rppd w=2u l=46.0u b=0
-XCF3_half inn3_half tp_buf_half cap_cmim w=121.1u l=121.1u
+XCF3_half inn3_half tp_buf_half cap_cmim w=85.64u l=85.64u
 XCW3_half inn3_half 0 cparasitic c=30f
 XCW4_half aout3_half 0 cparasitic c=100f
 

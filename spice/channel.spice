@@ -28,26 +28,26 @@ XMXH X ENB VCM VSSA sg13_hv_nmos w=1u l=0.45u
 * INTEGRATORS
 * Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
 * int2 lifts its baseline to 2.35 V so that the unity buffer puts OUT near 0.65 V.
-Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB integrator rin=2.73k rf=7.6k cf=31.6p
+Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB integrator rin=2.73k rf=7.88k cf=30.48p
 Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
 
 XMLIFT LIFT EN VSSA VSSA sg13_hv_nmos w=40u l=0.45u ng=4    ; about 30 ohm in series with 7 kOhm
 
 * OUTPUT BUFFER
-* Inverting unity gain around VCM, 6 kOhm each side. Cb sets its noise band at 1.2 MHz.
-XRb1 S2 RB1 VSSA rppd w=2u l=5.52u b=0
-XRb2 RB1 RB2 VSSA rppd w=2u l=5.52u b=0
-XRb3 RB2 RB3 VSSA rppd w=2u l=5.52u b=0
-XRb4 RB3 BN VSSA rppd w=2u l=5.52u b=0
-XRb5 BN RB5 VSSA rppd w=2u l=5.52u b=0
-XRb6 RB5 RB6 VSSA rppd w=2u l=5.52u b=0
-XRb7 RB6 RB7 VSSA rppd w=2u l=5.52u b=0
-XRb8 RB7 OUT VSSA rppd w=2u l=5.52u b=0
+* Inverting unity gain around VCM, 6 kOhm each side. Cb sets its noise band at 2.4 MHz.
+XRb1 S2 RB1 VSSA rppd w=2u l=11.30u b=0
+XRb2 RB1 RB2 VSSA rppd w=2u l=11.30u b=0
+XRb3 RB2 RB3 VSSA rppd w=2u l=11.30u b=0
+XRb4 RB3 BN VSSA rppd w=2u l=11.30u b=0
+XRb5 BN RB5 VSSA rppd w=2u l=11.30u b=0
+XRb6 RB5 RB6 VSSA rppd w=2u l=11.30u b=0
+XRb7 RB6 RB7 VSSA rppd w=2u l=11.30u b=0
+XRb8 RB7 OUT VSSA rppd w=2u l=11.30u b=0
 Xbuf VDDA VSSA VCM BN OUT IB_BUF buffer
-XCb1 BN OUT cap_cmim w=60.55u l=60.55u
-XCb2 BN OUT cap_cmim w=60.55u l=60.55u
-XCb3 BN OUT cap_cmim w=60.55u l=60.55u
-XCb4 BN OUT cap_cmim w=60.55u l=60.55u
+XCb1 BN OUT cap_cmim w=42.82u l=42.82u
+XCb2 BN OUT cap_cmim w=42.82u l=42.82u
+XCb3 BN OUT cap_cmim w=42.82u l=42.82u
+XCb4 BN OUT cap_cmim w=42.82u l=42.82u
 
 * WIRE LOADS
 XCwfb FB VSSA cparasitic c=300f
