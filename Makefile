@@ -12,7 +12,7 @@ include mk/layout.mk
 # CHANNEL AT TT
 sim: rtl
 	signoff sim signoff/syltra.toml channel --corner tt --at ileak=0
-	$(PYTHON) tools/plot_out.py build/signoff/syltra.sim.channel/spec/channel/tt_ileak_0.0/channel.dat build/channel_out.png
+	$(PYTHON) tools/plot_out.py build/signoff/syltra.sim.channel/spec/channel/tt_ileak_0.0/channel.dat build/channel_out.png --window 7.04e-3 7.25e-3
 
 # CI
 test: unit signoff

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and
-a second reading of the plan and the specification added three cases (C1 to C3). Each case below was
+a second reading of the plan and the specification added three cases (C1 to C3). The review of the
+first cut added R10 to R17. Each case below was
 worked with numbers; the table gives our fix, or the reason for none, and the run that covers it.
 Runs are the benches of ``signoff/syltra.toml`` on the schematic.
 
@@ -90,3 +91,116 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - The servo's transconductance stays small with WAKE closed (no boost).
      - stability bench, own rows ``servo_wake_phase_margin`` and
        ``servo_wake_reset_phase_margin`` at 0 and 32 pF at every corner.
+   * - R10
+     - The back end and the references set the noise: 2849 e- at tt, 117 uV of OUT's 171 uV above
+       1 MHz from int2 and the buffer at a noise gain of three, 57 uV from 1 to 10 Hz because each
+       reference reached OUT with a DC gain near eight.
+     - Fails both ENC rows and ``noise_band``.
+     - Most of the gain moved into int1 (2.78), int2 at 2.5 with its baseline lifted by a resistor from its summing node to ground, an inverting unity buffer at 6 kOhm, and one reference VCM of 80 pF shared by the three stages, which reaches OUT with a DC gain of 0.43. Not enough: 1370 e- rms at tt, see the review of the chain change (D2, D4).
+     - noise bench at every corner and both leakages, rows ``enc_zero_leakage``, ``enc_70na`` and ``noise_band``, with each stage's share printed and their sum. Pending.
+   * - R11
+     - VDDA reached OUT with a gain of 0.90 at 100 kHz and 1.80 at 400 kHz, because M1's drain
+       followed VDDA through a cascode gate filtered to VDDA and fed the input through Cgd.
+     - The channel is unusable on a real supply.
+     - The fold cascode gate is a current into a resistor to ground, filtered to ground; the fold source is cascoded with a VDDA-referenced gate and 30 pF on its bias.
+     - psrr bench, own rows ``supply_rejection_100k``, ``_400k`` and ``_1m`` at every corner. FB follows VDDA at 0.002 at tt; OUT is held back by the references (pending).
+   * - R12
+     - After 2 ms of power-down FB was 22 mV (0 nA) and 43 mV (70 nA) above VBL at READY and 109 and
+       131 mV 1 ms later, because X floated up in power-down and the pole-zero copies of Mf moved
+       charge onto Cc.
+     - Fails the wake-up baseline for any real spill gap.
+     - X is tied to VCM in power-down, and the channel bench holds power-down for 2 ms with the clock stopped.
+     - channel bench, own rows ``fb_at_ready`` and ``fb_after_ready`` at every corner and their 70 nA forms at tt; hold bench. Pending, see the CHANNEL section of the failure notes.
+   * - R13
+     - The keep-alive and fast reference strings disagreed by 26 to 29 mV, so the references relaxed
+       for about 0.6 s after every wake-up.
+     - Fails the wake-up baseline in use.
+     - One 0.5 uA string serves power-down and operation, tapped for VBL and VCM.
+     - channel bench, own row ``references_at_ready`` (2 mV) at every corner; startup bench prints the shift. Pending until the channel run meets it.
+   * - R14
+     - OUT rang at 7 to 10 MHz for 2 us after PD release while the bias ramped.
+     - Weakens margin.
+     - The buffer and integrator op-amps were resized to keep their margin at half bias.
+     - stability bench, own rows ``int1_half_bias_phase_margin``, ``int2_...`` and ``buf_...`` at 45 degrees at every corner.
+   * - R15
+     - At 3.0 V and 125 C the fold cascode had 90 mV: 12.8 mV/MeV, 3.64% FS and a 32.8% wake-up peak
+       error at slow_hot.
+     - Fails three locked rows at slow_hot.
+     - Node A sits 0.6 V below the follower gate through a level shift, the fold sink carries 0.3 mA, and the cascode gate is ground-referenced.
+     - gain, linearity and channel benches at every corner, and ``make crossings``.
+   * - R16
+     - The benches did not find the operating point with WAKE open at three corners, and one
+       stability point came from the transient fallback.
+     - Blocks sign-off of the ENC and servo rows.
+     - The gate pseudo-resistor is about 0.5 GOhm, the stability bench's second injection starts from the first operating point, and the servo has a fixed sink.
+     - stability rows have values at every corner; the noise bench still has no operating point at slow_cold and fast_cold (pending).
+   * - R17
+     - Peaking time 935 ns at slow_hot against 950 ns.
+     - Weakens margin.
+     - Time constants set by int1 at 7.88 kOhm and 30.48 pF with the 6 kOhm buffer and 11 pF band limit.
+     - gain bench ``tp_ns`` at every corner (525 to 902 ns is the aim).
+
+
+The change of the chain's structure (the gain partition, the lifted int2, the unity buffer and the
+single reference) was reviewed by a reviewer who had no part in it and had the specification, the
+plan and the change. The findings are below, each with its run on the schematic; none is fixed yet
+except D6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - int2 compresses on large pulses: at fast_cold 110 MeV takes S2 from 2.14 V to 0.20 V, below the
+       0.4 V floor, because int2 sinks about 0.3 mA into its feedback and 0.4 mA into the buffer
+       resistors with a 60 uA class A sink.
+     - Fails linearity (1.33% FS at fast_cold, 0.61% at tt).
+     - Open. The buffer resistors are now 6 kOhm a side (D6); int2 needs more sink or a lower baseline.
+     - linearity bench at every corner and both leakages (pending).
+   * - D2
+     - The buffer op-amp's own noise reaches OUT at unity noise gain over its whole closed-loop band
+       (8.3 nV/sqrt(Hz) at 10 MHz, 40 uV above 10 MHz).
+     - Fails ENC at zero leakage.
+     - Open. A unity-gain band near 2 MHz, or a follower behind a pole the shaper needs.
+     - noise bench (pending).
+   * - D3
+     - Active power 12.08 mW at 3.3 V, 1.6 mW of it DC through the lift (214 uA) and the buffer
+       resistors (280 uA).
+     - Fails ``active_power``.
+     - The buffer resistors now carry half that current (D6). The lift stays.
+     - channel bench ``power_mw`` at tt.
+   * - D4
+     - VCM is far noisier than its 80 pF suggest: 237 uV/sqrt(Hz) at 0.1 Hz and 180 uV rms from 0.01 Hz
+       to 10 kHz, reaching OUT with a DC gain of 0.43.
+     - Fails ``noise_band``.
+     - Open. The source on VCM is not found yet.
+     - noise bench (pending).
+   * - D5
+     - The stability bench finds no operating point at fast_cold in its plain run (singular matrix at a
+       class AB sink gate in the int2 and half-bias int1 loads).
+     - Fails the op-amp margin rows there.
+     - Open.
+     - stability bench at fast_cold.
+   * - D6
+     - The buffer resistors were 3 kOhm a side, not the 6 kOhm named, so the stability bench checked
+       the buffer at half its real load.
+     - Weakens margin.
+     - 6 kOhm a side, Cb 11 pF for the same band, and the stability bench's buffer networks match.
+     - gain bench (702 ns, 16.47 to 16.61 mV/MeV with ten samples, tt).
+   * - D7
+     - int1 reaches 2.605 V for 110 MeV at slow_cold and int2's baseline is 2.60 V at slow_hot, since
+       VCM follows the resistor corner (1.37 to 1.67 V).
+     - Weakens margin.
+     - Open.
+     - linearity bench at slow_cold and slow_hot.
+   * - D8
+     - The shared VCM moves by -2.8 and +3.8 mV during a 110 MeV pulse at fast_cold and feeds int1 and
+       int2 back through their inputs.
+     - Weakens margin.
+     - Open.
+     - linearity bench at fast_cold.

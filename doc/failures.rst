@@ -80,6 +80,7 @@ Supply rejection
    VDDA reached OUT with a gain of 1.80 at 400 kHz, because the fold cascode gate was filtered to
    VDDA and M1's drain followed the supply into its gate-drain capacitance. The cascode gate is now
    10 uA into rppd to ground, which gave 0.22 at 400 kHz (psrr, tt). The rest came in four steps:
+
    - The cascode's well was on VDDA, so the body effect moved the drain. Its well is on its source.
    - VBP, filtered to VDDA, missed 2.1% of the ripple because the fold source's gate-drain
      capacitance sees the quiet drain, and 13 mS turned that into 0.27 mA. The fold source is
@@ -300,11 +301,45 @@ One device a finger
    resistor's end, tied only to wiring capacitance, left the matrix singular and gets 1e15 Ohm to
    ground, as the sign-off extraction gives it.
 
+CHANNEL
+-------
+
+Figures here come from the merged channel with the extracted core, at tt.
+
+Buffer resistors at half their value
+   The output buffer's resistors were drawn as 750 Ohm segments, 3 kOhm a side, where the design
+   named 6 kOhm, so int2 drove 280 uA of DC into OUT's path and the stability bench checked the buffer
+   at half its real load. The segments are now 6 kOhm a side and Cb is 11 pF, which keeps the
+   2.4 MHz band and the peaking time (702 ns, gain, tt). int1's feedback went to 7.88 kOhm for
+   16.47 to 16.61 mV/MeV over ten samples.
+
+Sensitivity fault on the extracted core
+   The planted fault of five Cf units patched the schematic, which the benches no longer simulate once
+   the core is extracted, so signoff refused the run as not an extraction of the cell. A Cf of other
+   unit sizes in both the layout script and the schematic shorted or opened plates in the drawn array.
+   The sensitivity fault is now a digit slip in int1's feedback resistor.
+
+Gate servo after the cold start
+   In the hold bench the servo output VSRV falls from 0.55 V to near 0 V within 20 us of the WAKE
+   release after the cold start, and FB settles 294 mV below VBL (hold, tt, extracted core). The CSA's
+   own hold runs on the first-cut shaper gave -0.8 mV there. This stays open.
+
+References in power-down
+   In the same run VBL and VCM sit at 1.48 V while the channel runs with WAKE closed and 1.67 V in
+   power-down, and the startup bench, which has only the bias and gate loads, holds them at 1.507 V
+   in both modes. The cause is not found yet. One candidate is current from the shaper nodes, which
+   float in power-down, through the tie of X into the 0.5 uA string. This stays open.
+
+Operating point with WAKE open at the corners
+   The noise bench finds no operating point at slow_cold and fast_cold ('timestep too small' in the
+   transient fallback), while tt and slow_hot converge. The CSA alone converges with WAKE open at
+   every corner. This stays open.
+
 ENC ATTEMPTS
 ------------
 
-The ENC rows are not met after the four attempts below; they stay open. These are the attempts, all on the noise bench at tt with zero leakage
-on the schematic, integrating 1 Hz to 1 GHz.
+The ENC rows are not met after the six attempts below; they stay open. These are the attempts, all on the noise bench at tt with zero leakage
+and integrating 1 Hz to 1 GHz, on the schematic until the fifth and with the extracted core in the sixth.
 
 1. First whole chain: 7500 e- rms (452 uV at OUT, 6.0e-8 V per electron). At 300 kHz the reference
    chain's noise mirrored into the fold currents was 80% of the output density.
@@ -328,6 +363,14 @@ on the schematic, integrating 1 Hz to 1 GHz.
    the CSA 44%, int1 with the CR resistor 17%, int2 3% and the buffer 36% at tt. The CSA alone is
    then about 920 e- rms, mostly a rising density at FB below 100 kHz. The buffer's share is the
    op-amp's own noise over its 10 MHz band (about 8 nV/sqrt(Hz) from 3 to 20 MHz at OUT).
+
+6. The fifth attempt with the CSA's new fold (cascoded source, ground-referenced cascode gate) and the
+   extracted core: 1370 e- rms at 0 nA and 1485 e- rms at 70 nA (noise, tt, extracted core), band
+   change 4.2%, shares CSA 41%, int1 16%, int2 5%, buffer 38%. At slow_hot 1603 e- rms and
+   1907 e- rms at 70 nA, band change 21%. slow_cold and fast_cold give no operating point with WAKE
+   open (see the CHANNEL section). The review of the chain change found the buffer op-amp's own noise
+   unfiltered at unity noise gain (8.3 nV/sqrt(Hz) at 10 MHz at OUT) and VCM far noisier than its
+   80 pF suggest (237 uV/sqrt(Hz) at 0.1 Hz).
 
 What was left after the fourth attempt: reference filters with a corner well below 0.1 Hz (larger capacitors, a slower
 pseudo-resistor that still leaves a well-posed operating point), a band limit on the buffer and lower

@@ -17,6 +17,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="channel.dat written by bench/channel.sp")
     parser.add_argument("png")
+    parser.add_argument("--window", type=float, nargs=2, metavar="T", help="plot only from T to T (s)")
     args = parser.parse_args(argv)
     try:
         table = read_table(args.data, ["time", "v(out)", "v(ready)", "v(pd)"])
@@ -24,6 +25,12 @@ def main(argv=None):
         print(f"plot_out.py: {error}", file=sys.stderr)
         return 1
 
+    if args.window:
+        inside = (table["time"] >= args.window[0]) & (table["time"] <= args.window[1])
+        if inside.sum() < 2:
+            print("plot_out.py: fewer than two samples in the window", file=sys.stderr)
+            return 1
+        table = {name: values[inside] for name, values in table.items()}
     time_us = table["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), height_ratios=[3, 1])
     top.plot(time_us, table["v(out)"], lw=0.8)

@@ -3,14 +3,15 @@
 Syltra is an open hard macro for IHP SG13G2: one charge-sensitive preamplifier and CR-RC² shaper
 channel that reads a 32 pF silicon strip collecting holes. It gives a positive semi-gaussian pulse of
 16.6 mV/MeV at OUT into 20 pF, runs from 3.0 to 3.6 V on sg13_hv MOS from -40 to 125 C, and has a
-power-down pin with a sequenced wake-up. This first cut has every block as transistors and the
-sequencer in SystemVerilog; the layout, the real-number model and the logic's own benches come later.
+power-down pin with a sequenced wake-up. Every block is transistors, the CSA core is drawn and
+extracted, and the sequencer is SystemVerilog; the real-number model, the logic's own benches and
+its flow come later.
 
 ```
             VDDD domain                          VDDA domain (3.0 to 3.6 V)
  PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
                      `-> READY
- IREF -> [bias] -> IB_*, VBL, VCM1..3 (keep-alive branch stays on in PD)
+ IREF -> [bias] -> IB_*, VBL, VCM (one 0.5 uA string, on in PD)
  IN -> Cc -> [csa_core M1 + csa_amp + follower] -FB-> [cr_pz] -X-> [int1] -> [int2] -> [buffer] -> OUT
         `---- Cf, Mf, reset ----'    `-- servo holds FB at VBL through a pseudo-resistor to the M1 gate
 ```
@@ -23,21 +24,35 @@ capacitive matching from the thermal, flicker and shot ENC expressions for n = 2
 front-end for a large strip detector with E, ΔE and position measurements" (Randazzo et al.,
 section 4.2), with device figures from the characterisation deck `tools/char_hv_nmos.sp`. The CSA is a
 folded cascode with an NMOS follower inside the loop, Cf = 4.4 pF (10.06 mV/MeV at FB) and a long
-triode PMOS Mf of 5.6 MOhm for continuous reset. A finite-gain servo sets the gate through a 55 GOhm
-weak-inversion pseudo-resistor, so Rp·Cc is its only integrator. WAKE bypasses the pseudo-resistor
-while the sequencer wakes the channel.
+triode PMOS Mf of 5.6 MOhm for continuous reset. M1's drain is held against VSSA: the fold cascode
+gate is a current into a resistor to ground, and the fold source is itself cascoded from VDDA. A
+finite-gain servo sets the gate through a weak-inversion pseudo-resistor of about 0.5 GOhm, so Rp·Cc is
+its only integrator. WAKE bypasses the pseudo-resistor while the sequencer wakes the channel.
 
-The differentiator is Cd = 20 Cf with twenty copies of Mf across it for pole-zero cancellation, and
-two inverting lossy integrators and an inverting gain-of-two buffer complete the CR-RC² shaper. All
-three time constants are 315 ns. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA
-keeper holds FB at VBL and sinks the leakage, and keep-alive replicas hold VGF and the M1 gate.
+The differentiator is Cd = 20 Cf with twenty copies of Mf across it for pole-zero cancellation. Most
+of the shaper's gain sits in int1 (2.9), ahead of the noisier stages. int2 (2.5) lifts its output
+baseline to about 2.35 V through a resistor from its summing node to ground, which an NMOS on EN opens
+in power-down, and an inverting unity buffer with 6 kOhm a side and an 11 pF band limit drives OUT.
+All three stages sit on one reference, VCM, which reaches OUT with a DC gain of 0.43. One 0.5 uA
+string sets VBL and VCM in power-down and in operation, behind 30 GOhm pseudo-resistors that WAKE
+bypasses. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA keeper holds FB at
+VBL, X is tied to VCM, and keep-alive replicas hold VGF and the M1 gate.
+
+The CSA core (`layout/csa_core.tcl`) is drawn from the kit's Magic generators: M1 in eight
+interdigitated groups of 120 fingers in one column, each in its own ptap ring, Cf beside M1's gate
+end and Cc next to it, the switches in a row above, and a ptap guard ring around the core. Its area
+is 154,140 um². Every bench simulates the extracted core, whose fingers are merged back into the
+eight drawn groups (`layout/merge_fingers.py`), because 960 one-finger devices stall ngspice's
+operating point.
+
+![CSA core layout](doc/csa_core_layout.png)
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | IREF mirrors gated by EN, keep-alive branch, filtered VBL and VCM1..3 |
+| bias | `spice/bias.spice` | IREF mirrors gated by EN, keep-alive branch, one string for VBL and VCM behind filters |
 | lvlshift | `spice/lvlshift.spice` | 1.2 V to VDDA level shifter |
-| csa_core | `spice/csa_core.spice` | M1, Cc, Cf, Mf, reset switch with 20 kOhm, gate pseudo-resistor, WAKE switch |
-| csa_amp | `spice/csa_amp.spice` | fold source and sink, cascodes, follower, servo, keeper, replicas |
+| csa_core | `spice/csa_core.spice`, `layout/csa_core.tcl` | M1, Cc, Cf, Mf, reset switch with 20 kOhm, gate pseudo-resistor, WAKE switch |
+| csa_amp | `spice/csa_amp.spice` | cascoded fold source, ground-referenced cascode, sink, follower, servo, keeper, replicas |
 | cr_pz | `spice/cr_pz.spice` | Cd and the twenty Mf copies |
 | opamp | `spice/opamp.spice` | two-stage Miller op-amp of the integrators |
 | buffer | `spice/buffer.spice` | output op-amp for 20 pF |
@@ -54,7 +69,7 @@ is named by `spice/sequencer_model.spice`).
 | VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and substrate |
 | VDDD, VSSD | supply | 1.2 V ±10% | sequencer and level-shifter inputs |
 | IN | input | 1.5 V | detector anode |
-| OUT | output | 0.65 V baseline | shaped pulse into 20 pF |
+| OUT | output | 0.67 V baseline at tt | shaped pulse into 20 pF |
 | IREF | input | 0.7 V | 10 uA reference current, also in power-down |
 | PD, CLK, RST_N | input | VDDD | power-down, 10 MHz clock, sequencer reset |
 | READY | output | VDDD | the channel has settled |
@@ -116,13 +131,15 @@ The 50 MeV pulse of the gain bench at the four corners (schematic). The plots ar
 
 The project needs the `signoff` command (the sign-off of this project, `signoff help`), ngspice 45
 with XSPICE and its Icarus co-simulation, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with the packages of `requirements.txt`. Only a run that ends in SIGNOFF PASS is signed off;
-this first cut ends in SIGNOFF OPEN.
+Python 3 with the packages of `requirements.txt`, and Magic for the drawn core. Only a run that ends
+in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the sequencer, runs the whole-circuit bench at tt and writes `build/channel_out.png` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the CSA core into `build/layout/` and writes its merged extraction |
+| `make -j3 crossings` | each block's shortest bench at the crossing corners, into `build/crossings/results.txt` |
 | `make enc` | prints the ENC sizing table of M1 |
 | `make char` | reruns the sg13_hv_nmos characterisation and rewrites `tools/hv_nmos.json` |
 
@@ -132,3 +149,4 @@ this first cut ends in SIGNOFF OPEN.
 
 - `doc/design_review.rst`: the cases found in the plan and where each is covered.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the crossing runs.
