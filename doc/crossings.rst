@@ -87,9 +87,9 @@ Results
      - 3.43
    * - noise
      - ENC at 0 and 70 nA (e- rms)
-     - NOISE_SS
-     - NOISE_FW
-     - NOISE_FH
+     - 1230, no operating point at 70 nA
+     - 1414, 1459
+     - 1678, 1925
 
 What we take from them:
 
@@ -98,4 +98,6 @@ What we take from them:
   3.0 V and 125 C leave the fold with less current than at tt. The stretch row gates nothing.
 - The sensitivity spans 15.5 to 18.0 mV/MeV, inside the 14.1 to 19.1 of the whole-circuit row. The
   ss-with-bcs case of the design review (R6) is the 17.95 mV/MeV above.
-- NOISE_NOTE
+- ENC misses its rows at every crossing, as at the main corners. The run logs of ff_hot_low show no
+  transient fallback; those of the other two crossings were overwritten before they were read, so
+  their figures may rest on a fallback operating point.

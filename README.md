@@ -84,48 +84,59 @@ start (reset closed for 20 us, WAKE held for 5 ms while IN settles through Mf) o
 
 ## Results
 
-Figures are from `signoff run signoff/syltra.toml` on the schematic, at tt (3.3 V, 27 C) and at the
-worst of the four corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C;
-fast_cold: ff, bcs, 3.6 V, -40 C). Rows not met at every corner are listed in `signoff/pending`
-with their worst figure.
+Figures are from `signoff run signoff/syltra.toml` at tt (3.3 V, 27 C) and at the worst of the four
+corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs,
+3.6 V, -40 C). Every bench simulates the extracted CSA core and the other blocks' schematics. Rows
+not met at every corner are listed in `signoff/pending` with their worst figure.
 
 | Row | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.49 to 16.67 | (tt only) | gain | met |
-| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.60 | 12.81 at slow_hot | channel | pending |
-| Peaking time | 500 to 950 ns | 746 | 599 at fast_cold, 935 at slow_hot | gain | met |
-| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.052 | 3.64 at slow_hot | linearity | pending |
-| ENC at 0 nA | at most 1000 e- rms | 2849 | no figure at the other corners | noise | pending |
-| ENC at 70 nA | at most 1500 e- rms | 2925 | no figure at the other corners | noise | pending |
+| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.47 to 16.61 | (tt only) | gain | met |
+| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.58 | -0.04 at slow_hot | channel | pending |
+| Peaking time | 500 to 950 ns | 702 | 563 at fast_cold, 879 at slow_hot | gain | met |
+| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.27 to 0.87 over the corners | 0.87 at fast_cold | linearity | pending |
+| ENC at 0 nA | at most 1000 e- rms | no operating point | no operating point | noise | pending |
+| ENC at 70 nA | at most 1500 e- rms | no operating point | 1907 at slow_hot | noise | pending |
 | Wake-up time | at most 20 us | 13.40 | 13.40 | channel | met |
-| Wake-up baseline | at most 10 mV | 0.60 | 2.24 at slow_hot | channel | met |
-| Wake-up peak, 5 MeV | at most 1% | 0.18 | 32.8 at slow_hot | channel | pending |
-| Active power, 3.3 V | at most 12 mW | 10.54 | (tt only) | channel | met |
-| Power-down current, 3.6 V, 125 C | at most 5 uA | 3.38 | 3.45 at fast_cold | pd | met |
-| CSA phase margin, 0 and 32 pF | at least 55 deg | 69.9 | 69.1 at fast_cold | stability | met |
-| CSA phase margin in reset | at least 55 deg | 68.5 | 66.7 at fast_cold | stability | met |
-| Servo phase margin, WAKE open | at least 55 deg | 95.2 | no valid operating point at fast_cold, 32 pF | stability | pending |
-| int1, int2, buffer phase margins | at least 55 deg | 95.3, 87.7, 90.4 | 89.5, 82.6 at slow_hot; 86.1 at fast_cold | stability | met |
-| Bias start-up | at most 5 us | 3.00 | 3.00 | startup | met |
-| CSA rise, 5 MeV (stretch) | at most 20 ns | 16.5 | 17.8 at slow_hot | csa_step | met |
-| ENC at 0 nA (stretch) | at most 700 e- rms | 2849 | | noise | not met |
-| FB - VBL at READY (own, R1) | within 10 mV | -5.3 at 0 nA, -75.1 at 70 nA | (tt only) | channel | pending |
-| FB recovery after 100 MeV (own, R8) | at most 250 us | 108 | 140 at slow_hot | csa_step | met |
-| Servo margin, WAKE closed (own, C3) | at least 55 deg | 71.1 | 58.8 at fast_cold | stability | met |
-| Servo margin, WAKE and reset closed (own, C3) | at least 55 deg | 91.1 | 73.1 at fast_cold | stability | met |
-| Noise band change, 0.1 Hz start (own, R5) | at most 1% | 30.8 | no figure at the other corners | noise | pending |
+| Wake-up baseline | at most 10 mV | 17.4 | 17.4 at tt | channel | pending |
+| Wake-up peak, 5 MeV | at most 1% | 6.5 | 135 at slow_hot | channel | pending |
+| Active power, 3.3 V | at most 12 mW | 12.40 | (tt only) | channel | pending |
+| Power-down current, 3.6 V, 125 C | at most 5 uA | 3.33 | 3.43 at fast_cold | pd | met |
+| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.0 | 71.9 at slow_cold | stability | met |
+| CSA phase margin in reset | at least 55 deg | 70.4 | 69.6 at slow_hot | stability | met |
+| Servo phase margin, WAKE open | at least 55 deg | 90.2 | 90.1 at slow_cold | stability | met |
+| int1, int2, buffer phase margins | at least 55 deg | 80.4, 92.3, 111 | 79.5 at fast_cold, 91.4 at slow_hot, 113.5 at fast_cold | stability | met |
+| Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
+| Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
+| CSA core area (stretch) | reported | 154,140 um² | | lvs | reported |
+| CSA rise, 5 MeV (stretch) | at most 20 ns | | no figure at slow_hot | csa_step | not met |
+| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | see pending | 79.6 and 112 at slow_cold | channel | pending |
+| The same at 70 nA (own, R12) | within 10 mV | -8.3 and 86.8 | (tt only) | channel | pending |
+| References at READY against power-down (own, R13) | at most 2 mV | | 25.0 at slow_hot | channel | pending |
+| FB - VBL, ten mismatch samples (own) | within 50 mV | -7.6 to 6.9 | (tt only) | gain | met |
+| OUT baseline, ten mismatch samples (own) | 0.45 to 0.77 V | 0.636 to 0.699 | (tt only) | gain | met |
+| Op-amp margins at half bias (own, R14) | at least 45 deg | | 72.1, 93.0, 93.2 at fast_cold | stability | met |
+| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 65.4, 97.8, 90.1 | stability | met |
+| FB recovery after 100 MeV (own, R8) | at most 250 us | | no figure at slow_hot | csa_step | pending |
+| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | | no operating point at slow_hot and slow_cold | psrr | pending |
+| Noise band change, 0.1 Hz start (own, R5) | at most 1% | no operating point | | noise | pending |
 
-The model, the sequencer's own benches, the flow, the layout and its configuration are not built yet.
+The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
+extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
+Before the buffer's resistors were corrected to their named 6 kOhm, the noise bench converged at tt
+and gave 1370 e- rms at 0 nA and 1485 e- rms at 70 nA (extracted core). The crossing runs are in
+`doc/crossings.rst`. The model, the sequencer's own benches and its flow are not built yet.
 
-![OUT of the whole-circuit bench at tt](doc/channel_tt.png)
+![Wake-up after 2 ms of power-down at tt](doc/channel_tt.png)
 
-The whole-circuit bench at tt (schematic): RST_N is released in power-down, a cold start runs, the
-channel is powered down for 8 us and woken, and charges of 5, 50 and 5 MeV follow READY.
+The whole-circuit bench at tt (schematic with the extracted core), from 10 us before the PD release
+after 2 ms of power-down: OUT swings to 2.2 V as the bias returns, READY rises 13.4 us after the
+release, and charges of 5, 50 and 5 MeV follow.
 
 ![50 MeV shaper pulse at the four corners](doc/pulse_corners.png)
 
-The 50 MeV pulse of the gain bench at the four corners (schematic). The plots are made by
-`tools/plot_out.py` and `tools/plot_pulses.py` from the runs' data.
+The 50 MeV pulse of the gain bench at the four corners (schematic with the extracted core). The plots
+are made by `tools/plot_out.py` and `tools/plot_pulses.py` from the runs' data.
 
 ## Use
 
