@@ -121,7 +121,7 @@ VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
 XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L vdda ib1l dc 5u
-XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
+XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, DRIVEN BY INT1, LOADED BY THE BUFFER
@@ -133,8 +133,8 @@ IIB2 vdda ib2 dc 5u
 XA2 vdda 0 vcm1 sum2 aout2 ib2 opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
 IP_INT2 0 tp_int2 dc 0 ac {ti}
-XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=1.6k rf=4k cf=60p
-XLIFT2 sum2 0 0 lift rsh=7.06k
+XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=3.2k rf=8k cf=30p
+XLIFT2 sum2 0 0 lift rsh=14.12k
 IIB2L vdda ib2l dc 10u
 XRI2L tp_int2 inn2l 0 rppd w=2u l=46.0u b=0
 XRF2L inn2l l2 0 rppd w=2u l=46.0u b=0
@@ -167,7 +167,7 @@ VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
 XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L_half vdda ib1l_half dc 2.5u
-XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
+XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, HALF, DRIVEN BY INT1, LOADED BY THE BUFFER
@@ -179,8 +179,8 @@ IIB2_half vdda ib2_half dc 2.5u
 XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half opamp
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
 IP_INT2_HALF 0 tp_int2_half dc 0 ac {ti}
-XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin=1.6k rf=4k cf=60p
-XLIFT2_half sum2_half 0 0 lift rsh=7.06k
+XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin=3.2k rf=8k cf=30p
+XLIFT2_half sum2_half 0 0 lift rsh=14.12k
 IIB2L_half vdda ib2l_half dc 5u
 XRI2L_half tp_int2_half inn2l_half 0 rppd w=2u l=46.0u b=0
 XRF2L_half inn2l_half l2_half 0 rppd w=2u l=46.0u b=0

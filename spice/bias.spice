@@ -9,6 +9,7 @@ XMNK gate_keep IREF VSSA VSSA sg13_hv_nmos w=2.4u l=4u    ; one unit, 0.5 uA
 XMPK gate_keep gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u
 XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=40u l=20u ng=2    ; 1 uA
 XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the string
+XMPKB bl_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the VBL string
 XCWKEEP gate_keep VSSA cparasitic c=20f
 
 * ACTIVE BRANCH
@@ -22,9 +23,9 @@ XMPINT2 IB_INT2 gate_active VDDA VDDA sg13_hv_pmos w=8u l=4u
 XMPBUF IB_BUF gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
 XCWACTIVE gate_active VSSA cparasitic c=20f
 
-* REFERENCE STRING
-* One string serves power-down and operation, so the held references equal the running ones.
-* 24 equal units tapped at 20; the unit length sets VBL and VCM to 1.500 V at tt.
+* VCM STRING
+* One string serves power-down and operation, so the held reference equals the running one.
+* 24 equal units tapped at 20; the unit length sets VCM to 1.500 V at tt.
 XRS1 slow1 VSSA VSSA rppd w=0.5u l=288u
 XRS2 slow2 slow1 VSSA rppd w=0.5u l=288u
 XRS3 slow3 slow2 VSSA rppd w=0.5u l=288u
@@ -52,23 +53,48 @@ XRS24 tap_top slow23 VSSA rppd w=0.5u l=288u
 XCWTOP tap_top VSSA cparasitic c=20f
 XCWLOW tap_low VSSA cparasitic c=20f
 
-* FILTERS
-* The bypass is a PMOS alone with its well on the tap, and the pseudo-resistor wells sit on the tap too.
+* VBL STRING
+* VBL has its own string and is wired straight to the tap. The servo reaches the input gate only
+* through the gate pseudo-resistor, so VBL needs no filter. On a string of its own, VBL does not see
+* the charge that the op-amp inputs draw from VCM when the bias starts.
+XRB1 bl1 VSSA VSSA rppd w=0.5u l=288u
+XRB2 bl2 bl1 VSSA rppd w=0.5u l=288u
+XRB3 bl3 bl2 VSSA rppd w=0.5u l=288u
+XRB4 bl4 bl3 VSSA rppd w=0.5u l=288u
+XRB5 bl5 bl4 VSSA rppd w=0.5u l=288u
+XRB6 bl6 bl5 VSSA rppd w=0.5u l=288u
+XRB7 bl7 bl6 VSSA rppd w=0.5u l=288u
+XRB8 bl8 bl7 VSSA rppd w=0.5u l=288u
+XRB9 bl9 bl8 VSSA rppd w=0.5u l=288u
+XRB10 bl10 bl9 VSSA rppd w=0.5u l=288u
+XRB11 bl11 bl10 VSSA rppd w=0.5u l=288u
+XRB12 bl12 bl11 VSSA rppd w=0.5u l=288u
+XRB13 bl13 bl12 VSSA rppd w=0.5u l=288u
+XRB14 bl14 bl13 VSSA rppd w=0.5u l=288u
+XRB15 bl15 bl14 VSSA rppd w=0.5u l=288u
+XRB16 bl16 bl15 VSSA rppd w=0.5u l=288u
+XRB17 bl17 bl16 VSSA rppd w=0.5u l=288u
+XRB18 bl18 bl17 VSSA rppd w=0.5u l=288u
+XRB19 bl19 bl18 VSSA rppd w=0.5u l=288u
+XRB20 VBL bl19 VSSA rppd w=0.5u l=288u
+XRB21 bl21 VBL VSSA rppd w=0.5u l=288u
+XRB22 bl22 bl21 VSSA rppd w=0.5u l=288u
+XRB23 bl23 bl22 VSSA rppd w=0.5u l=288u
+XRB24 bl_top bl23 VSSA rppd w=0.5u l=288u
+XCbl VBL VSSA cap_cmim w=115u l=115u
+XCWbl VBL VSSA cparasitic c=20f
+XCWbltop bl_top VSSA cparasitic c=20f
+
+* VCM FILTER
+* The bypass is a PMOS alone with its well on the tap, and the pseudo-resistor well sits on the tap too.
 * A full transmission gate leaks from its VDDA well and its NMOS junction into the held node at 125 C,
 * which moved the outputs by 170 mV against the pseudo-resistor.
-* Each pseudo-resistor is a weak-inversion PMOS whose gate comes from a 5 nA replica at the tap,
+* The pseudo-resistor is a weak-inversion PMOS whose gate comes from a 5 nA replica at the tap,
 * about 30 GOhm at every temperature and well above the simulator's gmin. WAKE, closed through
-* power-down, bypasses it, so the filters track the tap until the sequencer opens WAKE.
+* power-down, bypasses it, so VCM tracks the tap until the sequencer opens WAKE.
 XMQlow tap_low gate_plow gate_plow tap_low sg13_hv_pmos w=20u l=0.4u
 XMQlows gate_plow IREF VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
-* VBL FILTER
-XMRbl VBL gate_plow tap_low tap_low sg13_hv_pmos w=0.5u l=14u
-XMWblP tap_low WAKEB VBL tap_low sg13_hv_pmos w=4u l=0.4u
-XCbl VBL VSSA cap_cmim w=115u l=115u
-XCWbl VBL VSSA cparasitic c=20f
-
-* SHAPER REFERENCE
 * one node for int1, int2 and the buffer; 80 pF puts its kT/C and the string's flicker below 0.07 Hz
 XMRcm VCM gate_plow tap_low tap_low sg13_hv_pmos w=0.5u l=14u
 XMWcmP tap_low WAKEB VCM tap_low sg13_hv_pmos w=4u l=0.4u

@@ -22,16 +22,18 @@ Xcsa VDDA VSSA IN FB VGF VBL IB_CSA IB_KA EN ENB RST RSTB WAKE WAKEB csa
 Xcr VSSA FB X VGF cr_pz
 
 * POWER-DOWN HOLD
-* With int1 off, X would float and the pole-zero copies would move FB, so X is tied to VCM in power-down.
-XMXH X ENB VCM VSSA sg13_hv_nmos w=1u l=0.45u
+* With int1 off, X would float and the pole-zero copies would move FB, so X is tied to FB in power-down.
+* Tied to VCM, the copies closed a loop through the keeper and the string, which raised VCM by 0.2 V.
+XMXH X ENB FB VSSA sg13_hv_nmos w=1u l=0.45u
 
 * INTEGRATORS
 * Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
-* int2 lifts its baseline to 2.35 V so that the unity buffer puts OUT near 0.65 V.
+* int2 lifts its baseline to 2.35 V so that the unity buffer puts OUT near 0.65 V. Its resistors are
+* scaled up twofold to halve the 0.2 mA that the lift draws.
 Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB integrator rin=2.73k rf=7.88k cf=30.48p
-Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT integrator_lifted rin=1.6k rf=4k cf=60p rsh=7.06k
+Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 
-XMLIFT LIFT EN VSSA VSSA sg13_hv_nmos w=40u l=0.45u ng=4    ; about 30 ohm in series with 7 kOhm
+XMLIFT LIFT EN VSSA VSSA sg13_hv_nmos w=40u l=0.45u ng=4    ; about 30 ohm in series with 14 kOhm
 
 * OUTPUT BUFFER
 * Inverting unity gain around VCM, 6 kOhm each side. Cb sets its noise band at 2.4 MHz.

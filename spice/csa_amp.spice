@@ -67,9 +67,9 @@ XCa A VSSA cap_cmim w=81.6u l=81.6u
 XMpda A ENB VSSA VSSA sg13_hv_nmos w=2u l=0.45u
 
 * LEVEL SHIFT
-* 50 uA through 12 kOhm puts node A 0.6 V below the follower gate, which leaves the fold 0.6 V more at 3.0 V
-XMls AG VBP VDDA VDDA sg13_hv_pmos w=50u l=1u ng=2
-XRls AG A VSSA rppd w=2u l=92u b=0
+* 25 uA through 24 kOhm puts node A 0.6 V below the follower gate, which leaves the fold 0.6 V more at 3.0 V
+XMls AG VBP VDDA VDDA sg13_hv_pmos w=25u l=1u
+XRls AG A VSSA rppd w=2u l=184u b=0
 * bypass, keeps the shift's pole out of the CSA loop
 XCls AG A cap_cmim w=36.5u l=36.5u
 
