@@ -31,11 +31,12 @@ Xbrstn rst_n rstn_a vddd 0 sg13g2_buf_1
 Xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 * CHARGES
-* 5 MeV just after READY (about 7.0634 ms), 50 MeV 20 us later, 5 MeV once FB has recovered
+* 5 MeV just after READY (about 7.0634 ms), 50 MeV 20 us later, and 5 MeV 470 us after that, once FB
+* has recovered from the 50 MeV step through Mf (70 us after it, that pulse came out 12% low at tt)
 * each a 10 ns pulse of 44.26 fC per MeV: 1 ns edges around 9 ns flat
 Iq 0 det pwl(0 0 7.0635m 0 7.063501m 22.13u 7.06351m 22.13u 7.063511m 0
 + 7.0835m 0 7.083501m 221.3u 7.08351m 221.3u 7.083511m 0
-+ 7.1535m 0 7.153501m 22.13u 7.15351m 22.13u 7.153511m 0)
++ 7.5535m 0 7.553501m 22.13u 7.55351m 22.13u 7.553511m 0)
 
 Xdut vdda 0 vddd 0 in out iref pd clk rst_n ready syltra
 Cload out 0 20p

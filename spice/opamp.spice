@@ -1,4 +1,4 @@
-.subckt opamp VDDA VSSA INP INN OUT IB
+.subckt opamp VDDA VSSA INP INN OUT IB EN
 
 * BIAS
 XMB IB IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1          ; reference diode, one 4 um finger per IB
@@ -21,6 +21,11 @@ XM4 D2 D1 VDDA VDDA sg13_hv_pmos w=96u l=8u ng=3
 
 * SECOND STAGE
 XM6 OUT D2 VDDA VDDA sg13_hv_pmos w=120u l=1u ng=12      ; short L for gm, costs about 6 mV of systematic offset
+
+* POWER-DOWN
+* D2 floats near VDDA less a threshold once the bias is off, and M6 then leaks tens of nA into OUT,
+* which the shaper network carries to FB against the keeper. D2 is pulled to VDDA instead.
+XMPD D2 EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 
 * CLASS AB SINK
 * D2 drives the sink gate through CAB above about 100 kHz, so the sink follows the Miller current
