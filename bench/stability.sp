@@ -116,21 +116,21 @@ XR2_servo_wake_reset r1_servo_wake_reset vcm1 0 rppd w=2u l=13.54u b=0
 VFB1 fb1 0 1.5
 XCD1 fb1 x1 cap_cmim w=242u l=242u
 IIB1 vdda ib1 dc 10u
-XA1 vdda 0 vcm1 sum1 aout1 ib1 en opamp
+XA1 vdda 0 vcm1 sum1 aout1 ib1 en enb opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
 XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L vdda ib1l dc 5u
-XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
+XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, DRIVEN BY INT1, LOADED BY THE BUFFER
 VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=242u l=242u
 IIB2D vdda ib2d dc 10u
-XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en integrator rin=2.73k rf=7.88k cf=30.48p
+XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin=2.73k rf=7.88k cf=30.48p
 IIB2 vdda ib2 dc 5u
-XA2 vdda 0 vcm1 sum2 aout2 ib2 en opamp
+XA2 vdda 0 vcm1 sum2 aout2 ib2 en enb opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
 IP_INT2 0 tp_int2 dc 0 ac {ti}
 XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=3.2k rf=8k cf=30p
@@ -139,7 +139,7 @@ IIB2L vdda ib2l dc 10u
 XRI2L tp_int2 inn2l 0 rppd w=2u l=46.0u b=0
 XRF2L inn2l l2 0 rppd w=2u l=46.0u b=0
 XCF2L inn2l l2 cap_cmim w=85.64u l=85.64u
-XL2 vdda 0 vcm1 inn2l l2 ib2l en buffer
+XL2 vdda 0 vcm1 inn2l l2 ib2l en enb buffer
 CL2 l2 0 20p
 
 * BUFFER LOOP
@@ -147,7 +147,7 @@ CL2 l2 0 20p
 VIN3 in3 0 2.35
 IIB3 vdda ib3 dc 10u
 XRI3 in3 inn3 0 rppd w=2u l=46.0u b=0
-XA3 vdda 0 vcm1 inn3 aout3 ib3 en buffer
+XA3 vdda 0 vcm1 inn3 aout3 ib3 en enb buffer
 CL3 aout3 0 20p
 VP_BUF tp_buf aout3 dc 0 ac {tv}
 IP_BUF 0 tp_buf dc 0 ac {ti}
@@ -162,21 +162,21 @@ XCW4 aout3 0 cparasitic c=100f
 VFB1_half fb1_half 0 1.5
 XCD1_half fb1_half x1_half cap_cmim w=242u l=242u
 IIB1_half vdda ib1_half dc 5u
-XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half en opamp
+XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half en enb opamp
 VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
 XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
 IIB1L_half vdda ib1l_half dc 2.5u
-XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
+XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, HALF, DRIVEN BY INT1, LOADED BY THE BUFFER
 VFB2_half fb2_half 0 1.5
 XCD2_half fb2_half x2_half cap_cmim w=242u l=242u
 IIB2D_half vdda ib2d_half dc 5u
-XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en integrator rin=2.73k rf=7.88k cf=30.48p
+XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin=2.73k rf=7.88k cf=30.48p
 IIB2_half vdda ib2_half dc 2.5u
-XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en opamp
+XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en enb opamp
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
 IP_INT2_HALF 0 tp_int2_half dc 0 ac {ti}
 XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin=3.2k rf=8k cf=30p
@@ -185,7 +185,7 @@ IIB2L_half vdda ib2l_half dc 5u
 XRI2L_half tp_int2_half inn2l_half 0 rppd w=2u l=46.0u b=0
 XRF2L_half inn2l_half l2_half 0 rppd w=2u l=46.0u b=0
 XCF2L_half inn2l_half l2_half cap_cmim w=85.64u l=85.64u
-XL2_half vdda 0 vcm1 inn2l_half l2_half ib2l_half en buffer
+XL2_half vdda 0 vcm1 inn2l_half l2_half ib2l_half en enb buffer
 CL2_half l2_half 0 20p
 
 * BUFFER LOOP, HALF
@@ -193,7 +193,7 @@ CL2_half l2_half 0 20p
 VIN3_half in3_half 0 2.35
 IIB3_half vdda ib3_half dc 5u
 XRI3_half in3_half inn3_half 0 rppd w=2u l=46.0u b=0
-XA3_half vdda 0 vcm1 inn3_half aout3_half ib3_half en buffer
+XA3_half vdda 0 vcm1 inn3_half aout3_half ib3_half en enb buffer
 CL3_half aout3_half 0 20p
 VP_BUF_HALF tp_buf_half aout3_half dc 0 ac {tv}
 IP_BUF_HALF 0 tp_buf_half dc 0 ac {ti}

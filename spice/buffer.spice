@@ -1,4 +1,4 @@
-.subckt buffer VDDA VSSA INP INN OUT IB EN
+.subckt buffer VDDA VSSA INP INN OUT IB EN ENB
 
 * BIAS
 XMB IB IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1          ; reference diode, one 4 um finger per IB
@@ -14,6 +14,7 @@ XM4 D2 D1 VDDA VDDA sg13_hv_pmos w=64u l=8u ng=2
 * OUTPUT STAGE
 XM6 OUT D2 VDDA VDDA sg13_hv_pmos w=200u l=0.5u ng=20    ; wide for 0.56 V of headroom at 2.44 V
 XMPD D2 EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u            ; output stage off in power-down
+XMND NS ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
 * CLASS AB SINK
 * D2 drives the sink gate through CAB above about 100 kHz, so the sink pulls 20 pF down on the

@@ -1,4 +1,4 @@
-.subckt opamp VDDA VSSA INP INN OUT IB EN
+.subckt opamp VDDA VSSA INP INN OUT IB EN ENB
 
 * BIAS
 XMB IB IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1          ; reference diode, one 4 um finger per IB
@@ -23,9 +23,11 @@ XM4 D2 D1 VDDA VDDA sg13_hv_pmos w=96u l=8u ng=3
 XM6 OUT D2 VDDA VDDA sg13_hv_pmos w=120u l=1u ng=12      ; short L for gm, costs about 6 mV of systematic offset
 
 * POWER-DOWN
-* D2 floats near VDDA less a threshold once the bias is off, and M6 then leaks tens of nA into OUT,
-* which the shaper network carries to FB against the keeper. D2 is pulled to VDDA instead.
+* Both output devices are held off, so OUT floats. With D2 left to float near VDDA less a threshold,
+* M6 leaked tens of nA into OUT, which the shaper network carried to FB against the keeper. With the
+* sink still biased while NS discharged, OUT pulled FB to ground through X when PD was asserted.
 XMPD D2 EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
+XMND NS ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u
 
 * CLASS AB SINK
 * D2 drives the sink gate through CAB above about 100 kHz, so the sink follows the Miller current
