@@ -109,13 +109,18 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
        131 mV 1 ms later, because X floated up in power-down and the pole-zero copies of Mf moved
        charge onto Cc.
      - Fails the wake-up baseline for any real spill gap.
-     - X is tied to VCM in power-down, and the channel bench holds power-down for 2 ms with the clock stopped.
+     - X is tied to FB in power-down (tied to VCM it closed a loop through the keeper and the string),
+       the op-amp output devices are held off in power-down, and the channel bench holds power-down
+       for 2 ms with the clock stopped. FB at READY is now set by the keeper's offset and the replica
+       gate's error, -15 mV at READY and +10 mV 1 ms later at tt.
      - channel bench, own rows ``fb_at_ready`` and ``fb_after_ready`` at every corner and their 70 nA forms at tt; hold bench. Pending, see the CHANNEL section of the failure notes.
    * - R13
      - The keep-alive and fast reference strings disagreed by 26 to 29 mV, so the references relaxed
        for about 0.6 s after every wake-up.
      - Fails the wake-up baseline in use.
-     - One 0.5 uA string serves power-down and operation, tapped for VBL and VCM.
+     - One 0.5 uA string serves power-down and operation for VCM, and VBL has a second string wired
+       straight to its tap. VBL now holds within 0.6 mV; VCM is kicked by 20 to 24 mV at the bias start
+       by the op-amp input pairs and held there.
      - channel bench, own row ``references_at_ready`` (2 mV) at every corner; startup bench prints the shift. Pending until the channel run meets it.
    * - R14
      - OUT rang at 7 to 10 MHz for 2 us after PD release while the bias ramped.
@@ -133,7 +138,9 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
        stability point came from the transient fallback.
      - Blocks sign-off of the ENC and servo rows.
      - The gate pseudo-resistor is about 0.5 GOhm, the stability bench's second injection starts from the first operating point, and the servo has a fixed sink.
-     - stability rows have values at every corner; the noise bench still has no operating point at slow_cold and fast_cold (pending).
+     - stability rows have values at every corner. VBL no longer sits on a pseudo-resistor, and the noise
+       and supply benches take 5000 Newton steps with a gmin factor of 2; see the pending list for the
+       points that still fail.
    * - R17
      - Peaking time 935 ns at slow_hot against 950 ns.
      - Weakens margin.
@@ -143,8 +150,8 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
 
 The change of the chain's structure (the gain partition, the lifted int2, the unity buffer and the
 single reference) was reviewed by a reviewer who had no part in it and had the specification, the
-plan and the change. The findings are below, each with its run on the schematic; none is fixed yet
-except D6.
+plan and the change. The findings are below, each with its run on the schematic; D3 and D6 are
+fixed, the rest are open.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +179,8 @@ except D6.
      - Active power 12.08 mW at 3.3 V, 1.6 mW of it DC through the lift (214 uA) and the buffer
        resistors (280 uA).
      - Fails ``active_power``.
-     - The buffer resistors now carry half that current (D6). The lift stays.
+     - The buffer resistors carry half that current (D6), int2's resistors are doubled, which halves
+       the lift, and the level shift runs at 25 uA. 11.79 mW.
      - channel bench ``power_mw`` at tt.
    * - D4
      - VCM is far noisier than its 80 pF suggest: 237 uV/sqrt(Hz) at 0.1 Hz and 180 uV rms from 0.01 Hz

@@ -321,25 +321,77 @@ Sensitivity fault on the extracted core
 
 Gate servo after the cold start
    In the hold bench the servo output VSRV falls from 0.55 V to near 0 V within 20 us of the WAKE
-   release after the cold start, and FB settles 294 mV below VBL (hold, tt, extracted core). The CSA's
-   own hold runs on the first-cut shaper gave -0.8 mV there. This stays open.
+   release after the cold start, and FB settles 294 mV below VBL (hold, tt, extracted core). This is
+   the hold bench's short cold wait, not the servo. IN charges through Mf and is still 0.32 V below
+   FB when WAKE opens after 1 ms, and with the gate free FB then follows IN. The sequencer waits
+   5 ms, and the channel bench gives -0.5 mV at the cold-start READY (channel, tt). The hold bench
+   keeps its 1 ms wait and carries no row.
 
 References in power-down
-   In the same run VBL and VCM sit at 1.48 V while the channel runs with WAKE closed and 1.67 V in
-   power-down, and the startup bench, which has only the bias and gate loads, holds them at 1.507 V
-   in both modes. The cause is not found yet. One candidate is current from the shaper nodes, which
-   float in power-down, through the tie of X into the 0.5 uA string. This stays open.
+   VBL and VCM sat at 1.48 V while the channel ran with WAKE closed and at 1.67 V in power-down. The
+   tie of X to VCM closed a loop in power-down: the pole-zero copies carried FB's level into VCM, VCM
+   and VBL shared the string's tap, and the keeper made FB follow VBL. Its gain was near 0.9, so tens
+   of nA that the op-amp output stages leaked into the shaper network raised the tap by 0.17 V. X is
+   now tied to FB, VBL has a string of its own wired straight to its tap, and the op-amp output
+   devices are held off in power-down (D2 to VDDA, the sink gate to VSSA). VCM now holds 1.5095 V
+   through power-down (channel, tt).
+
+Power-down entry with the output stages held
+   With D2 held at VDDA but the op-amp sinks still biased while their gates discharged, the sinks
+   pulled the shaper outputs low when PD was asserted, and through the tie of X they took FB to
+   0.06 V for 150 us. IN followed through Cf and was still 29 mV below FB at the wake-up. The sink
+   gates are now pulled to VSSA with ENB.
 
 Operating point with WAKE open at the corners
-   The noise bench finds no operating point at slow_cold and fast_cold ('timestep too small' in the
-   transient fallback), while tt and slow_hot converge. The CSA alone converges with WAKE open at
-   every corner. This stays open.
+   The noise and supply benches found no operating point at the cold corners. With the reference
+   switches opened one at a time the point converged every time, so the cause was the two
+   pseudo-resistor nodes VBL and VCM together. VBL no longer has one. A 0.3 GOhm VCM pseudo-resistor
+   converged at every corner but raised ENC from 1456 to 1673 e- rms and the band change from 4% to
+   29% (noise, tt), so VCM keeps 30 GOhm. The benches now allow 5000 Newton steps with a gmin factor
+   of 2. A factor of 1.5 solved slow_cold at 70 nA but lost slow_hot, so neither setting solves all
+   eight noise points (see the pending list).
+
+Active power of the merged channel
+   The lift of int2 (0.21 mA), the buffer resistors and the cascoded fold source took the channel to
+   12.40 mW. int2's resistors are now twice their value (rin 3.2 kOhm, rf 8 kOhm, cf 30 pF, rsh
+   14.12 kOhm), which halves the lift current, and the CSA's level shift runs at 25 uA through
+   24 kOhm. The channel takes 11.79 mW (channel, tt). int2's share of the output noise rose from 4% to
+   8%.
+
+References kicked at the bias start
+   When EN rises, VCM drops by 20 to 24 mV within a microsecond and the tap recovers only over 0.3 ms
+   through the string, so VCM is held at the kicked level when WAKE opens (channel, tt). The charge
+   comes from the op-amp input pairs, whose gates sit on VCM, as their tails start. VBL on its own
+   string no longer moves with it. VCM's kick stays; 2 mV would need about ten times its 80 pF.
+
+Wake-up peak reference
+   The settled 5 MeV pulse came 70 us after the 50 MeV pulse, while FB was still recovering through
+   Mf, and it came out 12% low (channel, tt). It now comes 470 us after the 50 MeV pulse.
+
+FB after the wake-up
+   FB at READY and 1 ms later is set by IN at the WAKE release. With the gate held through the wake-up,
+   the servo brings FB to VBL by moving the gate, IN floats on Cc, and after the release FB relaxes to
+   IN through Mf in about 25 us. IN then differs from VBL by the keeper's offset in power-down and by
+   the difference between the replica gate VGHOLD and the operating gate. At tt FB is -15 mV from VBL
+   at READY and +10 mV 1 ms later (channel, tt). A CSA reset during the wake-up would set IN to FB at
+   zero leakage, but it would also clear the Mf drop that carries 70 nA, so it was not added.
+
+Supply rejection
+   VCM carries 0.75% of VDDA's ripple at 400 kHz (psrr, tt). The op-amp input devices on VCM have
+   their drains on D1 and D2, which follow VDDA, and their gate-drain capacitance (about 1.5 pF in
+   all) works against VCM's 80 pF. int1 and int2 amplify it, so S1 carries 2% and OUT 3.3%. Cascoded
+   input pairs are the likely fix and are not built yet.
+
+Linearity at fast_cold
+   With bcs resistors the string puts VCM at 1.37 V, so int2's baseline is 2.14 V and its output
+   falls to 0.31 V at 100 MeV, where the sink compresses. Doubling int2's resistors took the error
+   from 0.87% to 0.73% of full scale (linearity, fast_cold), still above 0.5%.
 
 ENC ATTEMPTS
 ------------
 
-The ENC rows are not met after the six attempts below; they stay open. These are the attempts, all on the noise bench at tt with zero leakage
-and integrating 1 Hz to 1 GHz, on the schematic until the fifth and with the extracted core in the sixth.
+The ENC rows are not met after the seven attempts below; they stay open. These are the attempts, all on the noise bench at tt with zero leakage
+and integrating 1 Hz to 1 GHz, on the schematic until the fifth and with the extracted core from the sixth.
 
 1. First whole chain: 7500 e- rms (452 uV at OUT, 6.0e-8 V per electron). At 300 kHz the reference
    chain's noise mirrored into the fold currents was 80% of the output density.
@@ -371,6 +423,16 @@ and integrating 1 Hz to 1 GHz, on the schematic until the fifth and with the ext
    open (see the CHANNEL section). The review of the chain change found the buffer op-amp's own noise
    unfiltered at unity noise gain (8.3 nV/sqrt(Hz) at 10 MHz at OUT) and VCM far noisier than its
    80 pF suggest (237 uV/sqrt(Hz) at 0.1 Hz).
+
+7. VBL on its own string, X tied to FB in power-down, int2's resistors doubled, and the benches
+   solving the operating point with WAKE open: 1456 e- rms at 0 nA and 1565 e- rms at 70 nA (noise,
+   tt, extracted core), 1257 to 1733 e- rms over the corners. The output spectrum puts 49% of the
+   output power between 10 kHz and 1 MHz, 16% between 1 and 10 MHz and 28% between 10 and 100 MHz,
+   where the signal gain is down by 10^5 and OUT still carries 9 nV/sqrt(Hz): the buffer's output
+   stage (its sink and M6) into the closed-loop output impedance. Four times Cb cut the noise to
+   79 uV but the signal by 17% (1526 e- rms), and twice the buffer's compensation cut it to 85 uV but
+   the signal by 5% (1452 e- rms). With the buffer's noise above 1 MHz gone the rest would still be
+   about 1170 e- rms, so the CSA and int1 must come down too.
 
 What was left after the fourth attempt: reference filters with a corner well below 0.1 Hz (larger capacitors, a slower
 pseudo-resistor that still leaves a well-posed operating point), a band limit on the buffer and lower

@@ -32,11 +32,13 @@ its only integrator. WAKE bypasses the pseudo-resistor while the sequencer wakes
 The differentiator is Cd = 20 Cf with twenty copies of Mf across it for pole-zero cancellation. Most
 of the shaper's gain sits in int1 (2.9), ahead of the noisier stages. int2 (2.5) lifts its output
 baseline to about 2.35 V through a resistor from its summing node to ground, which an NMOS on EN opens
-in power-down, and an inverting unity buffer with 6 kOhm a side and an 11 pF band limit drives OUT.
-All three stages sit on one reference, VCM, which reaches OUT with a DC gain of 0.43. One 0.5 uA
-string sets VBL and VCM in power-down and in operation, behind 30 GOhm pseudo-resistors that WAKE
-bypasses. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA keeper holds FB at
-VBL, X is tied to VCM, and keep-alive replicas hold VGF and the M1 gate.
+in power-down (its resistors are doubled to halve that current), and an inverting unity buffer with 6 kOhm a side and an 11 pF band limit drives OUT.
+All three stages sit on one reference, VCM, which reaches OUT with a DC gain of 0.43. A 0.5 uA
+string sets VCM in power-down and in operation, behind a 30 GOhm pseudo-resistor that WAKE bypasses,
+and a second 0.5 uA string is wired straight to VBL, which reaches the gate only through the servo
+and the gate pseudo-resistor. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA
+keeper holds FB at VBL, X is tied to FB, the op-amp output devices are held off, and keep-alive
+replicas hold VGF and the M1 gate.
 
 The CSA core (`layout/csa_core.tcl`) is drawn from the kit's Magic generators: M1 in eight
 interdigitated groups of 120 fingers in one column, each in its own ptap ring, Cf beside M1's gate
@@ -49,7 +51,7 @@ operating point.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `spice/bias.spice` | IREF mirrors gated by EN, keep-alive branch, one string for VBL and VCM behind filters |
+| bias | `spice/bias.spice` | IREF mirrors gated by EN, keep-alive branch, a string each for VBL and VCM, VCM behind a filter |
 | lvlshift | `spice/lvlshift.spice` | 1.2 V to VDDA level shifter |
 | csa_core | `spice/csa_core.spice`, `layout/csa_core.tcl` | M1, Cc, Cf, Mf, reset switch with 20 kOhm, gate pseudo-resistor, WAKE switch |
 | csa_amp | `spice/csa_amp.spice` | cascoded fold source, ground-referenced cascode, sink, follower, servo, keeper, replicas |
@@ -91,47 +93,46 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 
 | Row | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.47 to 16.61 | (tt only) | gain | met |
-| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.58 | -0.04 at slow_hot | channel | pending |
-| Peaking time | 500 to 950 ns | 702 | 563 at fast_cold, 879 at slow_hot | gain | met |
-| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.27 to 0.87 over the corners | 0.87 at fast_cold | linearity | pending |
-| ENC at 0 nA | at most 1000 e- rms | no operating point | no operating point | noise | pending |
-| ENC at 70 nA | at most 1500 e- rms | no operating point | 1907 at slow_hot | noise | pending |
+| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.56 to 16.71 | (tt only) | gain | met |
+| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.78 | 15.16 at slow_hot, 18.61 at fast_cold | channel | met |
+| Peaking time | 500 to 950 ns | 695 | 558 at fast_cold, 870 at slow_hot | gain | met |
+| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.46 | 0.73 at fast_cold | linearity | pending |
+| ENC at 0 nA | at most 1000 e- rms | 1456 | no operating point at slow_hot | noise | pending |
+| ENC at 70 nA | at most 1500 e- rms | 1565 | no operating point at slow_hot | noise | pending |
 | Wake-up time | at most 20 us | 13.40 | 13.40 | channel | met |
-| Wake-up baseline | at most 10 mV | 17.4 | 17.4 at tt | channel | pending |
-| Wake-up peak, 5 MeV | at most 1% | 6.5 | 135 at slow_hot | channel | pending |
-| Active power, 3.3 V | at most 12 mW | 12.40 | (tt only) | channel | pending |
-| Power-down current, 3.6 V, 125 C | at most 5 uA | 3.33 | 3.43 at fast_cold | pd | met |
-| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.0 | 71.9 at slow_cold | stability | met |
-| CSA phase margin in reset | at least 55 deg | 70.4 | 69.6 at slow_hot | stability | met |
+| Wake-up baseline | at most 10 mV | 5.3 | 14.8 at slow_cold | channel | pending |
+| Wake-up peak, 5 MeV | at most 1% | 1.6 | 13.5 at slow_cold | channel | pending |
+| Active power, 3.3 V | at most 12 mW | 11.79 | (tt only) | channel | met |
+| Power-down current, 3.6 V, 125 C | at most 5 uA | 3.77 | 3.84 at fast_cold | pd | met |
+| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.3 | 71.9 at slow_cold | stability | met |
+| CSA phase margin in reset | at least 55 deg | 70.8 | 69.9 at slow_hot | stability | met |
 | Servo phase margin, WAKE open | at least 55 deg | 90.2 | 90.1 at slow_cold | stability | met |
-| int1, int2, buffer phase margins | at least 55 deg | 80.4, 92.3, 111 | 79.5 at fast_cold, 91.4 at slow_hot, 113.5 at fast_cold | stability | met |
+| int1, int2, buffer phase margins | at least 55 deg | 77.6, 88.7, 117 | 75.8 and 87.6 at slow_hot, 113.5 at fast_cold | stability | met |
 | Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
 | Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
 | CSA core area (stretch) | reported | 154,140 um² | | lvs | reported |
-| CSA rise, 5 MeV (stretch) | at most 20 ns | | no figure at slow_hot | csa_step | not met |
-| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | see pending | 79.6 and 112 at slow_cold | channel | pending |
-| The same at 70 nA (own, R12) | within 10 mV | -8.3 and 86.8 | (tt only) | channel | pending |
-| References at READY against power-down (own, R13) | at most 2 mV | | 25.0 at slow_hot | channel | pending |
-| FB - VBL, ten mismatch samples (own) | within 50 mV | -7.6 to 6.9 | (tt only) | gain | met |
-| OUT baseline, ten mismatch samples (own) | 0.45 to 0.77 V | 0.636 to 0.699 | (tt only) | gain | met |
-| Op-amp margins at half bias (own, R14) | at least 45 deg | | 72.1, 93.0, 93.2 at fast_cold | stability | met |
-| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 65.4, 97.8, 90.1 | stability | met |
-| FB recovery after 100 MeV (own, R8) | at most 250 us | | no figure at slow_hot | csa_step | pending |
-| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | | no operating point at slow_hot and slow_cold | psrr | pending |
-| Noise band change, 0.1 Hz start (own, R5) | at most 1% | no operating point | | noise | pending |
+| CSA rise, 5 MeV (stretch) | at most 20 ns | 19.8 | 23.0 at slow_hot | csa_step | not met |
+| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | -15.0 and 10.1 | -33.4 at slow_cold, 16.6 at fast_cold | channel | pending |
+| The same at 70 nA (own, R12) | within 10 mV | -12.4 and 17.4 | (tt only) | channel | pending |
+| References at READY against power-down (own, R13) | at most 2 mV | 24.3 | 25.8 at fast_cold | channel | pending |
+| FB - VBL, ten mismatch samples (own) | within 50 mV | -4.3 to 2.8 | (tt only) | gain | met |
+| OUT baseline, ten mismatch samples (own) | 0.45 to 0.77 V | 0.631 to 0.700 | (tt only) | gain | met |
+| Op-amp margins at half bias (own, R14) | at least 45 deg | | 66.2, 90.3, 93.2 at fast_cold | stability | met |
+| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 64.9, 97.1, 90.1 | stability | met |
+| FB recovery after 100 MeV (own, R8) | at most 250 us | 107 | no figure at slow_hot | csa_step | pending |
+| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0012, 0.033, 0.062 | 0.067 at 1 MHz at slow_cold, no operating point at slow_hot | psrr | pending |
+| Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | no operating point at slow_hot | noise | pending |
 
 The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
 extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
-Before the buffer's resistors were corrected to their named 6 kOhm, the noise bench converged at tt
-and gave 1370 e- rms at 0 nA and 1485 e- rms at 70 nA (extracted core). The crossing runs are in
-`doc/crossings.rst`. The model, the sequencer's own benches and its flow are not built yet.
+The crossing runs in `doc/crossings.rst` were made before the changes to the references, int2 and
+the power-down of the op-amps, and have not been repeated. The model, the sequencer's own benches and its flow are not built yet.
 
 ![Wake-up after 2 ms of power-down at tt](doc/channel_tt.png)
 
 The whole-circuit bench at tt (schematic with the extracted core), from 10 us before the PD release
-after 2 ms of power-down: OUT swings to 2.2 V as the bias returns, READY rises 13.4 us after the
-release, and charges of 5, 50 and 5 MeV follow.
+after 2 ms of power-down: OUT moves as the bias returns, READY rises 13.4 us after the release, and
+charges of 5 and 50 MeV follow (the settled 5 MeV charge comes 470 us later, outside the window).
 
 ![50 MeV shaper pulse at the four corners](doc/pulse_corners.png)
 
