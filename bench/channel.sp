@@ -18,7 +18,7 @@
 * CLOCK
 * Three bursts of the 10 MHz clock. The sequencer holds its outputs while the clock is stopped, in the
 * cold-start wait, in power-down and in READY, and the edges are 95% of the run time.
-Vclk1 clk_b 0 pulse(0 {vddd} 0 2n 2n 48n 100n 300)
+Vclk1 clk_b 0 pulse(0 {vddd} 0 2n 2n 48n 100n 350)
 Vclk2 clk_c clk_b pulse(0 {vddd} 5.030m 2n 2n 48n 100n 220)
 Vclk3 clk_a clk_c pulse(0 {vddd} 7.045m 2n 2n 48n 100n 250)
 
@@ -31,12 +31,12 @@ Xbrstn rst_n rstn_a vddd 0 sg13g2_buf_1
 Xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 * CHARGES
-* 5 MeV just after READY (about 7.0634 ms), 50 MeV 20 us later, and 5 MeV 470 us after that, once FB
+* 5 MeV just after READY (about 7.0684 ms), 50 MeV 20 us later, and 5 MeV 470 us after that, once FB
 * has recovered from the 50 MeV step through Mf (70 us after it, that pulse came out 12% low at tt)
 * each a 10 ns pulse of 44.26 fC per MeV: 1 ns edges around 9 ns flat
-Iq 0 det pwl(0 0 7.0635m 0 7.063501m 22.13u 7.06351m 22.13u 7.063511m 0
-+ 7.0835m 0 7.083501m 221.3u 7.08351m 221.3u 7.083511m 0
-+ 7.5535m 0 7.553501m 22.13u 7.55351m 22.13u 7.553511m 0)
+Iq 0 det pwl(0 0 7.0685m 0 7.068501m 22.13u 7.06851m 22.13u 7.068511m 0
++ 7.0885m 0 7.088501m 221.3u 7.08851m 221.3u 7.088511m 0
++ 7.5585m 0 7.558501m 22.13u 7.55851m 22.13u 7.558511m 0)
 
 Xdut vdda 0 vddd 0 in out iref pd clk rst_n ready syltra
 Cload out 0 20p
@@ -46,7 +46,8 @@ set num_threads=1
 * the default reltol, because the clock edges make this the longest run by far
 option reltol=1e-3
 save v(out) v(ready) v(pd) i(vdda) v(xdut.xchan.fb) v(xdut.xchan.vbl) v(xdut.xchan.vcm)
-tran 100n 8.066m 0 200n uic
+* a 1 us step limit gives the figures of a 200 ns limit to four digits at tt, in 9 minutes against 11
+tran 100n 8.072m 0 1u uic
 
 * FB AT THE COLD-START READY, AT THE WAKE-UP READY AND 1 MS LATER
 meas tran tcold when v(ready)=0.6 rise=1

@@ -371,10 +371,34 @@ Wake-up peak reference
 FB after the wake-up
    FB at READY and 1 ms later is set by IN at the WAKE release. With the gate held through the wake-up,
    the servo brings FB to VBL by moving the gate, IN floats on Cc, and after the release FB relaxes to
-   IN through Mf in about 25 us. IN then differs from VBL by the keeper's offset in power-down and by
-   the difference between the replica gate VGHOLD and the operating gate. At tt FB is -15 mV from VBL
-   at READY and +10 mV 1 ms later (channel, tt). A CSA reset during the wake-up would set IN to FB at
-   zero leakage, but it would also clear the Mf drop that carries 70 nA, so it was not added.
+   IN through Mf in about 25 us. A CSA reset during the wake-up would set IN to FB at zero leakage, but
+   it would also clear the Mf drop that carries 70 nA, so it was not added. The attempts below ran on
+   the hold bench (2 ms of power-down from the active operating point, warm wake-up, extracted core),
+   which gives the channel bench's FB figures within 1 mV in 2 minutes. Before them, FB - VBL was
+   -14.8 mV at READY and +9.2 mV 1 ms later at tt, -33.1 and +4.1 mV at slow_cold, and -4.3 and
+   +15.8 mV at fast_cold.
+
+   1. The fold cascode gate VCPF was still 113 mV low when WAKE opened (slow_cold). In power-down VCP
+      collapses, at EN the held VCPF is switched onto it, and the 10 uA that sets VCP starts only
+      once VCS has come down from VDDA. After the release VCPF rose through its 1 MOhm filter, M1's
+      drain followed, and its gate-drain capacitance moved FB by -45 mV 10 us later. Leaving VCS
+      unclamped in power-down changed nothing (-33.2 mV at READY), since VCS still drifted to 2.44 V.
+   2. The bias phase of the sequencer is now 100 cycles (10 us), so VCPF settles before WAKE opens:
+      -8.7 mV at READY at slow_cold and +1.5 mV at tt. With 80 cycles slow_cold gave -14.5 mV. The
+      wake-up takes 18.4 us (channel, tt).
+   3. A 2.5 us RC on the follower sink's gate, discharged at once in power-down, kept FB from
+      falling to ground at the bias start, where Mf, with IN 1.5 V above FB, moved IN by about 6 mV.
+      It brought the late figure from +10.1 to -4.6 mV at tt, but at fast_cold FB then floated while
+      int1 started, int1's ringing reached FB through the CR capacitor, and the run stopped
+      (timestep too small). It was not kept.
+   4. The keeper's input pair (4 um by 1 um) has its drains about 1 V apart, and held FB 8.0 mV above
+      VBL at the end of power-down at fast_cold and 3.7 mV at tt, which IN followed through Mf. At
+      4 um length the keeper holds FB within 3.7 mV at the four corners.
+
+   With the second and fourth, FB - VBL is 0.6, -9.1, 2.5 and 0.6 mV at READY and 5.3, 3.7, 4.1
+   and 8.7 mV 1 ms later at tt, slow_cold, slow_hot and fast_cold (hold). What is left is the
+   servo's own offset with WAKE closed (-9.7 mV at slow_cold) at READY and the drift of IN during the
+   bias start 1 ms later.
 
 Supply rejection
    VCM carries 0.75% of VDDA's ripple at 400 kHz (psrr, tt). The op-amp input devices on VCM have

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ns
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 50,
+    parameter int BIAS_CYCLES   = 100,   // the fold cascode gate settles before WAKE opens
     parameter int RESET_CYCLES  = 200,
     parameter int COLD_CYCLES   = 50000,
     parameter int WAKE_CYCLES   = 30,
