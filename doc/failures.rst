@@ -393,12 +393,16 @@ FB after the wake-up
       (timestep too small). It was not kept.
    4. The keeper's input pair (4 um by 1 um) has its drains about 1 V apart, and held FB 8.0 mV above
       VBL at the end of power-down at fast_cold and 3.7 mV at tt, which IN followed through Mf. At
-      4 um length the keeper holds FB within 3.7 mV at the four corners.
+      4 um length the keeper holds FB within 3.7 mV at the four corners. With the second and fourth,
+      FB - VBL is 0.6 and 6.2 mV at tt (channel) and at most -9.1 mV at READY (slow_cold) and 8.7 mV
+      1 ms later (fast_cold) over the corners (hold).
+   5. At 70 nA the keeper sinks the leakage, which costs I/gm, and FB - VBL was 3.2 mV at READY and
+      15.1 mV 1 ms later (channel, tt). A 1 uA tail gave 2.3 and 10.8 mV, and the pair at 32 um width,
+      deeper in weak inversion, 1.8 and 9.0 mV (hold, tt). The power-down current rises to 4.25 uA
+      (pd, slow_hot at 3.6 V and 125 C).
 
-   With the second and fourth, FB - VBL is 0.6, -9.1, 2.5 and 0.6 mV at READY and 5.3, 3.7, 4.1
-   and 8.7 mV 1 ms later at tt, slow_cold, slow_hot and fast_cold (hold). What is left is the
-   servo's own offset with WAKE closed (-9.7 mV at slow_cold) at READY and the drift of IN during the
-   bias start 1 ms later.
+   What is left is the servo's own offset with WAKE closed (-9.7 mV at slow_cold) at READY and the
+   drift of IN during the bias start 1 ms later.
 
 Supply rejection
    VCM carries 0.75% of VDDA's ripple at 400 kHz (psrr, tt). The op-amp input devices on VCM have

@@ -106,11 +106,12 @@ XMpdp3 SP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 XMka IB_KA IB_KA VSSA VSSA sg13_hv_nmos w=1u l=4u
 
 * KEEPER
-* 0.5 uA follower of VBL on FB, sinks the leakage in power-down. The pair is 4 um long because its
-* drains sit 1 V apart, and at 1 um the difference in threshold left FB 8 mV above VBL at fast_cold.
-XMkt KT IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=4u
-XMk1 KP VBL KT VSSA sg13_hv_nmos w=8u l=4u
-XMk2 FB FB KT VSSA sg13_hv_nmos w=8u l=4u
+* 1 uA follower of VBL on FB, sinks the leakage in power-down, and IN follows FB through Mf. The
+* pair is 4 um long because its drains sit 1 V apart, and at 1 um the difference in threshold left FB
+* 8 mV above VBL at fast_cold. It is wide for weak inversion, since 70 nA of leakage costs I/gm.
+XMkt KT IB_KA VSSA VSSA sg13_hv_nmos w=1u l=4u
+XMk1 KP VBL KT VSSA sg13_hv_nmos w=32u l=4u
+XMk2 FB FB KT VSSA sg13_hv_nmos w=32u l=4u
 XMkl1 KP KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 XMkl2 FB KP VDDA VDDA sg13_hv_pmos w=1u l=4u
 
