@@ -363,6 +363,11 @@ References kicked at the bias start
    through the string, so VCM is held at the kicked level when WAKE opens (channel, tt). The charge
    comes from the op-amp input pairs, whose gates sit on VCM, as their tails start. VBL on its own
    string no longer moves with it. VCM's kick stays; 2 mV would need about ten times its 80 pF.
+   The cascoded pairs of the first supply-rejection attempt halved it to 12.9 mV (hold, tt), since
+   the drains no longer swing by 1 V. The rest, about 1 pC, comes from the sources: a pair whose
+   gate sits on VCM and whose current starts from zero moves its source by about 0.4 V as the tail
+   starts, so no change inside the op-amps removes it without bias current in power-down. A
+   low-impedance VCM tap during the wake-up is what is left.
 
 Wake-up peak reference
    The settled 5 MeV pulse came 70 us after the 50 MeV pulse, while FB was still recovering through
@@ -405,15 +410,38 @@ FB after the wake-up
    drift of IN during the bias start 1 ms later.
 
 Supply rejection
-   VCM carries 0.75% of VDDA's ripple at 400 kHz (psrr, tt). The op-amp input devices on VCM have
-   their drains on D1 and D2, which follow VDDA, and their gate-drain capacitance (about 1.5 pF in
-   all) works against VCM's 80 pF. int1 and int2 amplify it, so S1 carries 2% and OUT 3.3%. Cascoded
-   input pairs are the likely fix and are not built yet.
+   OUT follows VDDA at 0.033 at 400 kHz and 0.062 at 1 MHz (psrr, tt). VCM carries 0.75% of the
+   ripple through the gate-drain capacitance of the input pairs, but it is not the main path: with
+   VCM held by 1 F in a scratch copy of the psrr deck OUT rose to 0.049 and 0.069. Each op-amp's own
+   rejection dominates, since D2 follows VDDA and the first stage must supply the Miller current
+   through Cc, and in the channel the VCM path partly cancels it. Three attempts, none kept:
+
+   1. NMOS cascodes on all three input pairs, their gate from a second diode on the IB reference,
+      PMOS loads of twice the width, and Cc returned to the cascode source: 0.0032, 0.0080 and
+      0.0133 (psrr, tt) and 0.0122 at 1 MHz at fast_cold, every op-amp margin above 76 degrees and
+      81 degrees at half bias, and linearity 0.44% at fast_cold. But ENC rose from 1456 to
+      6495 e- rms (noise, tt): the buffer's cascode gate noise reaches its input scaled by the
+      cascode's gm over the pair's, and with Cc on the cascode source its own channel noise is no
+      longer degenerated. slow_cold found no operating point for the psrr bench.
+   2. The same with Miller compensation kept in the buffer: 0.0132, 0.0528 and 0.124 at OUT (scratch
+      copy, tt), worse than before, because the cancelling VCM path is gone.
+   3. Cascodes in int1 and int2 only: 0.0119, 0.0498 and 0.118 (scratch copy, tt).
+
+   A buffer with a PMOS pair and an NMOS output stage, whose D2 sits against VSSA, or a separate
+   common-gate compensation stage with a filtered gate, is what is left.
 
 Linearity at fast_cold
    With bcs resistors the string puts VCM at 1.37 V, so int2's baseline is 2.14 V and its output
    falls to 0.31 V at 100 MeV, where the sink compresses. Doubling int2's resistors took the error
-   from 0.87% to 0.73% of full scale (linearity, fast_cold), still above 0.5%.
+   from 0.87% to 0.73% of full scale (linearity, fast_cold), still above 0.5%. The cascoded op-amps
+   of the first supply-rejection attempt, whose wider loads give int2 more swing, gave 0.44%, but
+   they were not kept for their noise. A third attempt took VCM and VBL from dividers of VDDA
+   (44 units tapped at 20) in place of the IREF-fed strings, so the references fall at 3.0 V and
+   rise at 3.6 V instead of following the resistor corner. It gave 0.61% at fast_cold, 0.65% at
+   slow_cold, 0.45% at tt and 0.24% at slow_hot (linearity), so headroom is not what is left: the
+   two cold corners keep most of their error with 0.7 V of room under int2. It was not kept. The
+   next suspect is Mf and its pole-zero copies, whose conduction grows steeply with the 1 V swing
+   of FB at 100 MeV, most at -40 C.
 
 ENC ATTEMPTS
 ------------
