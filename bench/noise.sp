@@ -31,8 +31,9 @@ Cload out 0 20p
 .control
 set num_threads=1
 * The operating point with the gate and VCM on their pseudo-resistors converges at the default reltol
-* only, and at the cold corners only with many more Newton steps and finer gmin steps than the defaults.
-option reltol=1e-3 itl1=5000 gminfactor=2
+* only, and with many more Newton steps than the default. A gmin factor of 3 solves tt, slow_hot and
+* fast_cold; 2 and 1.5 each lose other corners (see the pending list).
+option reltol=1e-3 itl1=5000 gminfactor=3
 * the sparse solver, because KLU breaks .noise
 noise v(out) Iq dec 20 1 1g
 setplot noise2

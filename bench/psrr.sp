@@ -26,8 +26,9 @@ Cload out 0 20p
 .control
 set num_threads=1
 * The operating point with the gate and VCM on their pseudo-resistors converges at the default reltol
-* only, and at the cold corners only with many more Newton steps and finer gmin steps than the defaults.
-option reltol=1e-3 itl1=5000 gminfactor=2
+* only, and with many more Newton steps than the default. A gmin factor of 3 solves tt, slow_hot and
+* fast_cold; 2 and 1.5 each lose other corners (see the pending list).
+option reltol=1e-3 itl1=5000 gminfactor=3
 * 1 V of ripple on VDDA alone; VDDD, IREF and the detector bias stay quiet
 alter vdda acmag=1
 ac dec 40 10k 10meg

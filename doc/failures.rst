@@ -409,6 +409,14 @@ FB after the wake-up
    What is left is the servo's own offset with WAKE closed (-9.7 mV at slow_cold) at READY and the
    drift of IN during the bias start 1 ms later.
 
+Gate charge after a large pulse at 125 C
+   At slow_hot FB came back from the 100 MeV step to 10.4 mV (1.2%) above its level before the
+   step and stayed there, so ``csa_recovery`` had no figure (csa_step, slow_hot). The servo rails
+   VSRV to ground for about 50 us while FB is far below VBL. The gate pseudo-resistor had its well on
+   VSRV, so its drain junction on G was forward-biased by 0.53 V, which at 125 C drew 1.3 pC off the
+   gate and moved IN by 11 mV. Its well is now on G, in the schematic and in the drawn core. FB then
+   returns within 0.5 mV, and the recovery takes 97 to 148 us over the corners (csa_step).
+
 Supply rejection
    OUT follows VDDA at 0.033 at 400 kHz and 0.062 at 1 MHz (psrr, tt). VCM carries 0.75% of the
    ripple through the gate-drain capacitance of the input pairs, but it is not the main path: with

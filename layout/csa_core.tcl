@@ -258,12 +258,12 @@ terminal FB [expr {$x + 20.19}] $row 0.5
 via 1 [expr {$x - 20.69}] [expr {$row - 0.84}]
 gate VGF $x [expr {$row + 0.47}]
 
-# gate pseudo-resistor, body on VSRV where the source lead crosses its ring
+# gate pseudo-resistor, body on G where the drain lead crosses its ring
 set x 115
 place mp $x $row
 terminal G [expr {$x - 70.19}] $row -0.5
 terminal VSRV [expr {$x + 70.19}] $row 0.5
-via 1 [expr {$x + 70.69}] [expr {$row - 0.84}]
+via 1 [expr {$x - 70.69}] [expr {$row - 0.84}]
 gate VGREP $x [expr {$row + 0.47}]
 
 # WAKE switch

@@ -46,8 +46,10 @@ XMrp FB RSTB RMID VDDA sg13_hv_pmos w=4u l=0.4u
 XRr RMID IN VSSA rppd w=0.5u l=38.5u
 
 * GATE SERVO PATH
-* pseudo-resistor in weak inversion, gate from a replica at VSRV, about 30 GOhm
-XMp G VGREP VSRV VSRV sg13_hv_pmos w=0.5u l=140u
+* pseudo-resistor in weak inversion, gate from a replica at VSRV, about 30 GOhm. Its well is on G,
+* because the servo rails VSRV to ground for tens of microseconds after a large charge, and with the
+* well on VSRV the drain junction on G then conducted at 125 C and moved IN by 11 mV.
+XMp G VGREP VSRV G sg13_hv_pmos w=0.5u l=140u
 * WAKE bypass, small devices to keep leakage off G
 XMwn VSRV WAKE G VSSA sg13_hv_nmos w=1u l=0.45u
 XMwp VSRV WAKEB G VDDA sg13_hv_pmos w=2u l=0.4u

@@ -79,10 +79,11 @@ is named by `spice/sequencer_model.spice`).
 ## Sequencer
 
 RST_N low resets the sequencer and sets a cold-start flag. PD high or RST_N low turns the bias off at
-once; WAKE stays closed through power-down. On release the bias is enabled for 5 us, then either a cold
+once; WAKE stays closed through power-down. On release the bias is enabled for 10 us, then either a cold
 start (reset closed for 20 us, WAKE held for 5 ms while IN settles through Mf) or a warm start (WAKE for
 3 us) follows, then the shaper reset is released and READY rises 5 us later. A warm wake-up takes
-13.4 us from PD release to READY.
+18.4 us from PD release to READY. The bias phase is that long because the fold cascode gate's filter
+must settle before WAKE opens.
 
 ## Results
 
