@@ -119,7 +119,7 @@ IIB1 vdda ib1 dc 10u
 XA1 vdda 0 vcm1 sum1 aout1 ib1 en enb opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
-XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
+XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.67k cf=31.32p
 IIB1L vdda ib1l dc 5u
 XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
@@ -128,7 +128,7 @@ XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=242u l=242u
 IIB2D vdda ib2d dc 10u
-XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin=2.73k rf=7.88k cf=30.48p
+XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin=2.73k rf=7.67k cf=31.32p
 IIB2 vdda ib2 dc 5u
 XA2 vdda 0 vcm1 sum2 aout2 ib2 en enb opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
@@ -165,7 +165,7 @@ IIB1_half vdda ib1_half dc 5u
 XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half en enb opamp
 VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
-XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.88k cf=30.48p
+XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.67k cf=31.32p
 IIB1L_half vdda ib1l_half dc 2.5u
 XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
@@ -174,7 +174,7 @@ XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
 VFB2_half fb2_half 0 1.5
 XCD2_half fb2_half x2_half cap_cmim w=242u l=242u
 IIB2D_half vdda ib2d_half dc 5u
-XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin=2.73k rf=7.88k cf=30.48p
+XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin=2.73k rf=7.67k cf=31.32p
 IIB2_half vdda ib2_half dc 2.5u
 XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en enb opamp
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}

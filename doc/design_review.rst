@@ -64,9 +64,11 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
    * - R8
      - Mf of 5 MOhm or more makes a 40 us recovery impossible.
      - Weakens margin.
-     - Recovery stated as 100 to 250 us; linearity charges start from a settled baseline.
-     - csa_step bench, row ``csa_recovery``. The 20 kHz train on transistors and the model is not
-       built yet.
+     - Recovery stated as 100 to 250 us; linearity charges start from a settled baseline. The gate
+       pseudo-resistor's well is on G, so the servo, which rails after a large charge, no longer
+       draws charge off the gate through its junction at 125 C.
+     - csa_step bench, row ``csa_recovery``, 97 to 148 us over the corners. The 20 kHz train on
+       transistors and the model is not built yet.
    * - R9
      - Breaking the CSA loop by voltage injection overstates the loop gain fifteen times.
      - False pass.
@@ -111,9 +113,11 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Fails the wake-up baseline for any real spill gap.
      - X is tied to FB in power-down (tied to VCM it closed a loop through the keeper and the string),
        the op-amp output devices are held off in power-down, and the channel bench holds power-down
-       for 2 ms with the clock stopped. FB at READY is now set by the keeper's offset and the replica
-       gate's error, -15 mV at READY and +10 mV 1 ms later at tt.
-     - channel bench, own rows ``fb_at_ready`` and ``fb_after_ready`` at every corner and their 70 nA forms at tt; hold bench. Pending, see the CHANNEL section of the failure notes.
+       for 2 ms with the clock stopped. The bias phase of the wake-up is 10 us, so the fold cascode
+       gate settles before WAKE opens, and the keeper's pair is long and wide on a 1 uA tail.
+     - channel bench, own rows ``fb_at_ready`` and ``fb_after_ready`` at every corner and their 70 nA
+       forms at tt; hold bench. Met, with the servo's offset (-9.2 mV at slow_cold) and the keeper's
+       drop at 70 nA (10.0 mV 1 ms after READY) close to the limit.
    * - R13
      - The keep-alive and fast reference strings disagreed by 26 to 29 mV, so the references relaxed
        for about 0.6 s after every wake-up.
@@ -121,7 +125,9 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - One 0.5 uA string serves power-down and operation for VCM, and VBL has a second string wired
        straight to its tap. VBL now holds within 0.6 mV; VCM is kicked by 20 to 24 mV at the bias start
        by the op-amp input pairs and held there.
-     - channel bench, own row ``references_at_ready`` (2 mV) at every corner; startup bench prints the shift. Pending until the channel run meets it.
+     - channel bench, own row ``references_at_ready`` (2 mV) at every corner; startup bench prints the
+       shift. Pending: cascoded op-amp pairs halved the kick but were not kept for their noise, and
+       the rest comes from the pairs' sources (failure notes, CHANNEL).
    * - R14
      - OUT rang at 7 to 10 MHz for 2 us after PD release while the bias ramped.
      - Weakens margin.
@@ -139,8 +145,8 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Blocks sign-off of the ENC and servo rows.
      - The gate pseudo-resistor is about 0.5 GOhm, the stability bench's second injection starts from the first operating point, and the servo has a fixed sink.
      - stability rows have values at every corner. VBL no longer sits on a pseudo-resistor, and the noise
-       and supply benches take 5000 Newton steps with a gmin factor of 2; see the pending list for the
-       points that still fail.
+       and supply benches take 5000 Newton steps with a gmin factor of 3, which solves every corner but
+       slow_cold; see the pending list.
    * - R17
      - Peaking time 935 ns at slow_hot against 950 ns.
      - Weakens margin.
@@ -167,7 +173,9 @@ fixed, the rest are open.
        0.4 V floor, because int2 sinks about 0.3 mA into its feedback and 0.4 mA into the buffer
        resistors with a 60 uA class A sink.
      - Fails linearity (1.33% FS at fast_cold, 0.61% at tt).
-     - Open. The buffer resistors are now 6 kOhm a side (D6); int2 needs more sink or a lower baseline.
+     - Open. The buffer resistors are now 6 kOhm a side (D6). With VCM from a VDDA divider int2
+       kept about 0.6 V of room at every corner and linearity was still 0.61% at fast_cold and 0.65%
+       at slow_cold (not kept), so int2's sink is not all of the error.
      - linearity bench at every corner and both leakages (pending).
    * - D2
      - The buffer op-amp's own noise reaches OUT at unity noise gain over its whole closed-loop band
@@ -204,7 +212,8 @@ fixed, the rest are open.
      - int1 reaches 2.605 V for 110 MeV at slow_cold and int2's baseline is 2.60 V at slow_hot, since
        VCM follows the resistor corner (1.37 to 1.67 V).
      - Weakens margin.
-     - Open.
+     - Open. References from a VDDA divider (0.4545 VDDA) remove it and were tried for linearity,
+       but were not kept (D1).
      - linearity bench at slow_cold and slow_hot.
    * - D8
      - The shared VCM moves by -2.8 and +3.8 mV during a 110 MeV pulse at fast_cold and feeds int1 and

@@ -30,7 +30,7 @@ XMXH X ENB FB VSSA sg13_hv_nmos w=1u l=0.45u
 * Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
 * int2 lifts its baseline to 2.35 V so that the unity buffer puts OUT near 0.65 V. Its resistors are
 * scaled up twofold to halve the 0.2 mA that the lift draws.
-Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=2.73k rf=7.88k cf=30.48p
+Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=2.73k rf=7.67k cf=31.32p
 Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
 
 XMLIFT LIFT EN VSSA VSSA sg13_hv_nmos w=40u l=0.45u ng=4    ; about 30 ohm in series with 14 kOhm
