@@ -409,6 +409,14 @@ FB after the wake-up
    What is left is the servo's own offset with WAKE closed (-9.7 mV at slow_cold) at READY and the
    drift of IN during the bias start 1 ms later.
 
+Wake-up peak at slow_hot
+   The 5 MeV pulse at READY against the settled one was 13.5% off at slow_cold and 3.2% at slow_hot
+   (channel). Three changes brought it down: the settled reference pulse moved to 470 us after the
+   50 MeV pulse, the 10 us bias phase and the longer keeper (1.05% at slow_cold, 1.14% at slow_hot),
+   and the gate pseudo-resistor's well on G (0.97% at slow_cold, 1.12% at slow_hot, 0.81% at tt).
+   slow_hot still misses the 1% row. FB sits 2.4 mV above VBL at READY there and relaxes over about
+   25 us, so Mf and its pole-zero copies are not yet at their settled point for the first pulse.
+
 Gate charge after a large pulse at 125 C
    At slow_hot FB came back from the 100 MeV step to 10.4 mV (1.2%) above its level before the
    step and stayed there, so ``csa_recovery`` had no figure (csa_step, slow_hot). The servo rails
@@ -416,6 +424,9 @@ Gate charge after a large pulse at 125 C
    VSRV, so its drain junction on G was forward-biased by 0.53 V, which at 125 C drew 1.3 pC off the
    gate and moved IN by 11 mV. Its well is now on G, in the schematic and in the drawn core. FB then
    returns within 0.5 mV, and the recovery takes 97 to 148 us over the corners (csa_step).
+   The same path had taken charge off the gate during every pulse large enough to rail the servo,
+   and the sensitivity rose by 2.4% to 17.10 mV/MeV without it (gain, tt). int1's feedback is now
+   7.67 kOhm with 31.32 pF, the same time constant, for 16.64 mV/MeV.
 
 Supply rejection
    OUT follows VDDA at 0.033 at 400 kHz and 0.062 at 1 MHz (psrr, tt). VCM carries 0.75% of the
@@ -440,16 +451,20 @@ Supply rejection
 
 Linearity at fast_cold
    With bcs resistors the string puts VCM at 1.37 V, so int2's baseline is 2.14 V and its output
-   falls to 0.31 V at 100 MeV, where the sink compresses. Doubling int2's resistors took the error
-   from 0.87% to 0.73% of full scale (linearity, fast_cold), still above 0.5%. The cascoded op-amps
-   of the first supply-rejection attempt, whose wider loads give int2 more swing, gave 0.44%, but
-   they were not kept for their noise. A third attempt took VCM and VBL from dividers of VDDA
-   (44 units tapped at 20) in place of the IREF-fed strings, so the references fall at 3.0 V and
-   rise at 3.6 V instead of following the resistor corner. It gave 0.61% at fast_cold, 0.65% at
-   slow_cold, 0.45% at tt and 0.24% at slow_hot (linearity), so headroom is not what is left: the
-   two cold corners keep most of their error with 0.7 V of room under int2. It was not kept. The
-   next suspect is Mf and its pole-zero copies, whose conduction grows steeply with the 1 V swing
-   of FB at 100 MeV, most at -40 C.
+   falls to 0.31 V at 100 MeV, where its sink compresses. Three attempts, none enough:
+
+   1. int2's resistors doubled: from 0.87% to 0.73% of full scale (linearity, fast_cold).
+   2. The cascoded op-amps of the first supply-rejection attempt, whose wider loads leave int2 more
+      swing: 0.44%, but they were not kept for their noise.
+   3. VCM and VBL from dividers of VDDA (44 units tapped at 20) in place of the IREF-fed strings, so
+      that they rise at 3.6 V instead of falling with the resistor corner: 0.63% at fast_cold and
+      0.17 to 0.38% at the other corners. VBL at 1.64 V lifted node A to within about 0.25 V of M1's
+      drain, the fold cascode left saturation near the baseline, and small charges lost 8% of their
+      gain. The fold cascode gate follows the resistor corner, so VBL must too. Not kept.
+
+   Until the gate pseudo-resistor's well moved to G, the servo drew charge off the gate during every
+   pulse above about 10 MeV, which cost 5% of the gain from 10 to 35 MeV at fast_cold and made up
+   most of the error. What is left is int2's compression at 100 MeV (0.88% at fast_cold, 0.37% at tt and 0.14 to 0.19% at the slow corners, linearity).
 
 ENC ATTEMPTS
 ------------

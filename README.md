@@ -94,45 +94,46 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 
 | Row | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.56 to 16.71 | (tt only) | gain | met |
-| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.78 | 15.16 at slow_hot, 18.61 at fast_cold | channel | met |
-| Peaking time | 500 to 950 ns | 695 | 558 at fast_cold, 870 at slow_hot | gain | met |
-| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.46 | 0.73 at fast_cold | linearity | pending |
-| ENC at 0 nA | at most 1000 e- rms | 1456 | no operating point at slow_hot | noise | pending |
-| ENC at 70 nA | at most 1500 e- rms | 1565 | no operating point at slow_hot | noise | pending |
-| Wake-up time | at most 20 us | 13.40 | 13.40 | channel | met |
-| Wake-up baseline | at most 10 mV | 5.3 | 14.8 at slow_cold | channel | pending |
-| Wake-up peak, 5 MeV | at most 1% | 1.6 | 13.5 at slow_cold | channel | pending |
-| Active power, 3.3 V | at most 12 mW | 11.79 | (tt only) | channel | met |
-| Power-down current, 3.6 V, 125 C | at most 5 uA | 3.77 | 3.84 at fast_cold | pd | met |
-| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.3 | 71.9 at slow_cold | stability | met |
-| CSA phase margin in reset | at least 55 deg | 70.8 | 69.9 at slow_hot | stability | met |
+| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.51 to 16.68 | (tt only) | gain | met |
+| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.73 | 15.11 at slow_hot, 18.54 at fast_cold | channel | met |
+| Peaking time | 500 to 950 ns | 696 | 558 at fast_cold, 873 at slow_hot | gain | met |
+| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.37 | 0.88 at fast_cold | linearity | pending |
+| ENC at 0 nA | at most 1000 e- rms | 1486 | 1773 at slow_hot, no operating point at slow_cold | noise | pending |
+| ENC at 70 nA | at most 1500 e- rms | 1593 | 2051 at slow_hot | noise | pending |
+| Wake-up time | at most 20 us | 18.40 | 18.40 | channel | met |
+| Wake-up baseline | at most 10 mV | 0.18 | 1.18 at slow_hot | channel | met |
+| Wake-up peak, 5 MeV | at most 1% | 0.81 | 1.12 at slow_hot | channel | pending |
+| Active power, 3.3 V | at most 12 mW | 11.78 | (tt only) | channel | met |
+| Power-down current, 3.6 V, 125 C | at most 5 uA | 4.28 | 4.34 at fast_cold | pd | met |
+| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.1 | 71.7 at slow_cold | stability | met |
+| CSA phase margin in reset | at least 55 deg | 70.6 | 69.7 at slow_hot | stability | met |
 | Servo phase margin, WAKE open | at least 55 deg | 90.2 | 90.1 at slow_cold | stability | met |
-| int1, int2, buffer phase margins | at least 55 deg | 77.6, 88.7, 117 | 75.8 and 87.6 at slow_hot, 113.5 at fast_cold | stability | met |
+| int1, int2, buffer phase margins | at least 55 deg | 77.3, 88.7, 117 | 75.5 and 87.6 at slow_hot, 113.5 at fast_cold | stability | met |
 | Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
 | Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
 | CSA core area (stretch) | reported | 154,140 um² | | lvs | reported |
 | CSA rise, 5 MeV (stretch) | at most 20 ns | 19.8 | 23.0 at slow_hot | csa_step | not met |
-| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | -15.0 and 10.1 | -33.4 at slow_cold, 16.6 at fast_cold | channel | pending |
-| The same at 70 nA (own, R12) | within 10 mV | -12.4 and 17.4 | (tt only) | channel | pending |
-| References at READY against power-down (own, R13) | at most 2 mV | 24.3 | 25.8 at fast_cold | channel | pending |
+| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | 0.6 and 5.4 | -8.0 at slow_cold, 9.1 at fast_cold | channel | met |
+| The same at 70 nA (own, R12) | within 10 mV | 1.8 and 9.0 | (tt only) | channel | met |
+| References at READY against power-down (own, R13) | at most 2 mV | 23.9 | 25.2 at fast_cold | channel | pending |
 | FB - VBL, ten mismatch samples (own) | within 50 mV | -4.3 to 2.8 | (tt only) | gain | met |
 | OUT baseline, ten mismatch samples (own) | 0.45 to 0.77 V | 0.631 to 0.700 | (tt only) | gain | met |
-| Op-amp margins at half bias (own, R14) | at least 45 deg | | 66.2, 90.3, 93.2 at fast_cold | stability | met |
-| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 64.9, 97.1, 90.1 | stability | met |
-| FB recovery after 100 MeV (own, R8) | at most 250 us | 107 | no figure at slow_hot | csa_step | pending |
-| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0012, 0.033, 0.062 | 0.067 at 1 MHz at slow_cold, no operating point at slow_hot | psrr | pending |
-| Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | no operating point at slow_hot | noise | pending |
+| Op-amp margins at half bias (own, R14) | at least 45 deg | 67.7, 92.4, 99.7 | 65.8, 90.3, 93.2 at fast_cold | stability | met |
+| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 65.0, 97.1, 90.1 | stability | met |
+| FB recovery after 100 MeV (own, R8) | at most 250 us | 117 | 148 at slow_hot | csa_step | met |
+| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0013, 0.033, 0.062 | 0.032, 0.082, 0.099 at slow_hot, no operating point at slow_cold | psrr | pending |
+| Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | 17.7 at slow_hot, no operating point at slow_cold | noise | pending |
 
 The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
 extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
-The crossing runs in `doc/crossings.rst` were made before the changes to the references, int2 and
-the power-down of the op-amps, and have not been repeated. The model, the sequencer's own benches and its flow are not built yet.
+The crossing runs in `doc/crossings.rst` were made before the changes to the references, int2, the
+power-down of the op-amps, the wake-up sequence and the gate pseudo-resistor's well, and have not been
+repeated. The model, the sequencer's own benches and its flow are not built yet.
 
 ![Wake-up after 2 ms of power-down at tt](doc/channel_tt.png)
 
 The whole-circuit bench at tt (schematic with the extracted core), from 10 us before the PD release
-after 2 ms of power-down: OUT moves as the bias returns, READY rises 13.4 us after the release, and
+after 2 ms of power-down: OUT moves as the bias returns, READY rises 18.4 us after the release, and
 charges of 5 and 50 MeV follow (the settled 5 MeV charge comes 470 us later, outside the window).
 
 ![50 MeV shaper pulse at the four corners](doc/pulse_corners.png)
