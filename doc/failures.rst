@@ -414,8 +414,9 @@ Wake-up peak at slow_hot
    (channel). Three changes brought it down: the settled reference pulse moved to 470 us after the
    50 MeV pulse, the 10 us bias phase and the longer keeper (1.05% at slow_cold, 1.14% at slow_hot),
    and the gate pseudo-resistor's well on G (0.97% at slow_cold, 1.12% at slow_hot, 0.81% at tt).
-   slow_hot still misses the 1% row. FB sits 2.4 mV above VBL at READY there and relaxes over about
-   25 us, so Mf and its pole-zero copies are not yet at their settled point for the first pulse.
+   slow_hot still misses the 1% row. The likely cause, not yet checked by a run: FB sits 2.4 mV above
+   VBL at READY there and relaxes over about 25 us, so Mf and its pole-zero copies are not yet at
+   their settled point for the first pulse.
 
 Gate charge after a large pulse at 125 C
    At slow_hot FB came back from the 100 MeV step to 10.4 mV (1.2%) above its level before the
