@@ -366,8 +366,13 @@ References kicked at the bias start
    The cascoded pairs of the first supply-rejection attempt halved it to 12.9 mV (hold, tt), since
    the drains no longer swing by 1 V. The rest, about 1 pC, comes from the sources: a pair whose
    gate sits on VCM and whose current starts from zero moves its source by about 0.4 V as the tail
-   starts, so no change inside the op-amps removes it without bias current in power-down. A
-   low-impedance VCM tap during the wake-up is what is left.
+   starts, so no change inside the op-amps removes it without bias current in power-down. A third
+   attempt drove VCM during the wake-up from a 5 uA follower of the tap, switched in by EN and WAKE
+   together, with the bypass open meanwhile. VCM at READY came within 0.3, 1.0, 2.4 and 1.9 mV of its
+   held value at tt, slow_cold, slow_hot and fast_cold (hold), but the startup bench, which holds
+   WAKE longer, showed the follower's own offset of about -9 mV and a bias settling time of 3.1 us
+   against 0.11 us, and its output floats once it is off. It was not kept; a follower with a
+   trimmed or chopped offset is what is left.
 
 Wake-up peak reference
    The settled 5 MeV pulse came 70 us after the 50 MeV pulse, while FB was still recovering through
