@@ -11,6 +11,10 @@
 .param vdd=3.3 vddd=1.2 cdet=32p ileak=0
 .param tv=1 ti=0
 
+* SHAPER NETWORKS, AS IN THE CHANNEL
+.param int1_rin=2.73k int1_rf=7.67k int1_cf=31.32p
+.param int2_rin=3.2k int2_rf=8k int2_cf=30p int2_rsh=14.12k
+
 * Every loop is broken by a pair VP_<loop> and IP_<loop> at node tp_<loop>. The voltage source runs
 * from the amplifier output (minus) to the feedback side tp_<loop> (plus), and the current source
 * injects into tp_<loop>. Add the loop's name to the list at the start of the measurement.
@@ -119,21 +123,21 @@ IIB1 vdda ib1 dc 10u
 XA1 vdda 0 vcm1 sum1 aout1 ib1 en enb opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
-XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin=2.73k rf=7.67k cf=31.32p
+XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin={int1_rin} rf={int1_rf} cf={int1_cf}
 IIB1L vdda ib1l dc 5u
-XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
+XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en enb integrator_lifted rin={int2_rin} rf={int2_rf} cf={int2_cf} rsh={int2_rsh}
 XRL1 l1 vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, DRIVEN BY INT1, LOADED BY THE BUFFER
 VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=242u l=242u
 IIB2D vdda ib2d dc 10u
-XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin=2.73k rf=7.67k cf=31.32p
+XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin={int1_rin} rf={int1_rf} cf={int1_cf}
 IIB2 vdda ib2 dc 5u
 XA2 vdda 0 vcm1 sum2 aout2 ib2 en enb opamp
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
 IP_INT2 0 tp_int2 dc 0 ac {ti}
-XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin=3.2k rf=8k cf=30p
+XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin={int2_rin} rf={int2_rf} cf={int2_cf}
 XLIFT2 sum2 0 0 lift rsh=14.12k
 IIB2L vdda ib2l dc 10u
 XRI2L tp_int2 inn2l 0 rppd w=2u l=46.0u b=0
@@ -165,21 +169,21 @@ IIB1_half vdda ib1_half dc 5u
 XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half en enb opamp
 VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
-XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin=2.73k rf=7.67k cf=31.32p
+XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin={int1_rin} rf={int1_rf} cf={int1_cf}
 IIB1L_half vdda ib1l_half dc 2.5u
-XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en enb integrator_lifted rin=3.2k rf=8k cf=30p rsh=14.12k
+XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en enb integrator_lifted rin={int2_rin} rf={int2_rf} cf={int2_cf} rsh={int2_rsh}
 XRL1_half l1_half vcm1 0 rppd w=2u l=46.0u b=0
 
 * INT2 LOOP, HALF, DRIVEN BY INT1, LOADED BY THE BUFFER
 VFB2_half fb2_half 0 1.5
 XCD2_half fb2_half x2_half cap_cmim w=242u l=242u
 IIB2D_half vdda ib2d_half dc 5u
-XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin=2.73k rf=7.67k cf=31.32p
+XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin={int1_rin} rf={int1_rf} cf={int1_cf}
 IIB2_half vdda ib2_half dc 2.5u
 XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en enb opamp
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
 IP_INT2_HALF 0 tp_int2_half dc 0 ac {ti}
-XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin=3.2k rf=8k cf=30p
+XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin={int2_rin} rf={int2_rf} cf={int2_cf}
 XLIFT2_half sum2_half 0 0 lift rsh=14.12k
 IIB2L_half vdda ib2l_half dc 5u
 XRI2L_half tp_int2_half inn2l_half 0 rppd w=2u l=46.0u b=0
