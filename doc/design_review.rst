@@ -20,12 +20,13 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Power-down reset IN and FB, so every wake-up had to recharge Cc through the servo and lost the
        Mf drop of the leakage.
      - Fails the wake-up rows and linearity at 70 nA.
-     - Power-down keeps the CSA state: the reset stays open, a 0.5 uA keeper holds FB at VBL and
-       sinks the leakage, VGF comes from a keep-alive replica of Mf, and WAKE stays closed through
+     - Power-down keeps the CSA state: the reset stays open, a keeper on a 1 uA tail holds FB at VBL
+       and sinks the leakage, VGF comes from a keep-alive replica of Mf, and WAKE stays closed through
        power-down so a keep-alive replica of M1 holds the gate.
-     - channel bench (power-down held 8 us), row ``fb_at_ready`` at 0 and 70 nA at tt; pd bench,
-       ``power_down_current`` with the keep-alive branches on. The 1 ms hold and the 100 MeV pulse at
-       slow_cold and slow_hot are not run yet.
+     - channel bench (power-down held 2 ms), rows ``fb_at_ready`` and ``fb_after_ready`` at every
+       corner at 0 nA and at tt at 70 nA; pd bench, ``power_down_current`` with the keep-alive
+       branches on. A 100 MeV pulse 20 us after READY at slow_cold and slow_hot is not run; the
+       channel bench's largest charge is 50 MeV.
    * - R2
      - The CSA in reset has a feedback factor near 0.9 and no stability check.
      - Blocks the design.
@@ -35,7 +36,9 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - The drawn CSA core needs DRC, LVS and extraction, which a configuration of kind models lacks.
      - Blocks sign-off.
      - A configuration of kind analog for csa_core comes with its layout.
-     - Not built yet (pending).
+     - ``signoff run signoff/csa_core.toml``: DRC, LVS (35 devices, 12 ports), extraction and
+       ``core_input_noise`` at every corner, SIGNOFF PASS; every bench of the channel simulates the
+       extracted core.
    * - R4
      - An integrating servo and the Rp Cc integrator make two integrators with one zero.
      - Fails stability.
@@ -48,14 +51,16 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Fails both ENC rows.
      - N = 20, int1 op-amp at 3.3 nV/sqrt(Hz), Mf of 5.6 MOhm, filtered references and fold
        currents, a stated band of 1 Hz to 1 GHz.
-     - noise bench, ``enc_zero_leakage``, ``enc_70na`` and ``noise_band``. The per-device shares
-       are not printed yet.
+     - noise bench, ``enc_zero_leakage``, ``enc_70na`` and ``noise_band``, with each stage's share
+       (its own output noise less the previous stage's, carried to OUT). Those shares add up to the
+       total by construction, so they are no independent check; a split by source with noiseless
+       model cards is not built yet.
    * - R6
      - The pole-zero divider and the CSA load took 3 to 5% of sensitivity.
      - Fails ``sensitivity_typical``.
      - A follower inside the CSA loop drives FB; int1's gain is set from the whole-chain gain run.
-     - gain bench at tt with ten samples and at the four corners. The ss-with-bcs crossing is not run
-       yet.
+     - gain bench at tt with ten samples and at the four corners; the ss-with-bcs crossing gave
+       17.95 mV/MeV (``make crossings``, before the later reference and int2 changes, not repeated).
    * - R7
      - 345 ns time constants leave no peaking-time margin at slow_hot.
      - Fails ``peaking_time``.
