@@ -85,7 +85,9 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Fails linearity at 70 nA after a cold start.
      - The cold start closes the reset for 20 us with WAKE closed, opens it, and keeps WAKE closed for
        COLD_CYCLES (5 ms) while IN settles through Mf, then raises READY.
-     - The sequencer; the cold-start run at 70 nA (several ms) is not run yet.
+     - channel bench at 70 nA, which runs the full 5 ms cold start with the clock stopped inside it:
+       FB - VBL is 0.02 mV at the cold-start READY (``fb_vbl_cold_mv``, tt). The other corners
+       run it at 0 nA only.
    * - C2
      - The first power-down release after a reset could take the warm path with Cc never set up.
      - Fails the first wake-up.
