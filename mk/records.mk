@@ -22,3 +22,28 @@ doc/records/train_transistors.txt: $(RECORD_DIR)/records.toml bench/train.sp rtl
 	    grep '^pulse ' $$log | awk -v charge=$$charge '{ print charge, $$2, $$4, $$6 }' >> $@.part; \
 	done
 	mv $@.part $@
+
+# ENC AGAINST DETECTOR CAPACITANCE
+ENC_CDET := 8e-12 1.6e-11 3.2e-11 5e-11
+
+.PHONY: enc-cdet
+enc-cdet: doc/enc_cdet.png
+
+doc/records/enc_cdet.txt: bench/noise.sp rtl layout
+	@mkdir -p $(dir $@)
+	@# signoff sim exits non-zero on the missed ENC rows; each figure is checked below instead
+	signoff sim signoff/syltra.toml noise --corner tt --samples 0 -j 2 --out $(RECORD_DIR)/enc_cdet \
+	    --at ileak=0 --at cdet=$(shell echo $(ENC_CDET) | tr ' ' ',') > $(RECORD_DIR)/enc_cdet.log 2>&1 || true
+	@echo "# make enc-cdet: noise bench at tt, zero leakage, schematic with the extracted CSA core" > $@.part
+	@echo "# cdet_pf enc_e" >> $@.part
+	@for cdet in $(ENC_CDET); do \
+	    log=$(RECORD_DIR)/enc_cdet/spec/noise/tt_cdet_$${cdet}_ileak_0.0/post.log; \
+	    enc=$$(sed -n 's/^enc_e = //p' $$log 2>/dev/null); \
+	    [ -n "$$enc" ] || { echo "enc-cdet: no enc_e in $$log" >&2; exit 1; }; \
+	    python3 -c "print(f'{$$cdet * 1e12:g} $$enc')" >> $@.part; \
+	done
+	mv $@.part $@
+
+doc/enc_cdet.png: doc/records/enc_cdet.txt tools/plot_record.py
+	python3 tools/plot_record.py $< $@ --x "detector capacitance (pF)" --y "ENC (e- rms)" \
+	    --title "ENC at tt, zero leakage, extracted core" --limit 1000
