@@ -49,8 +49,9 @@ module reset_case #(
         reset_test.samples++;
         reset_test.unknown_outputs += count;
         if (count != 0)
-            $display("UNKNOWN at %0.1f ns, PD %b, clock mode %0d, RST_N entry %0d, %0s: EN RST_CSA WAKE RST_SH READY and the model's READY are %b",
-                     $realtime, level(PD_LEVEL), CLOCK_MODE, RESET_ENTRY, phase, outputs);
+            $display("UNKNOWN at %0.1f ns, PD %b, clock mode %0d, RST_N entry %0d, %0s: %b %0s", $realtime,
+                     level(PD_LEVEL), CLOCK_MODE, RESET_ENTRY, phase, outputs,
+                     "on EN RST_CSA WAKE RST_SH READY and the model's READY");
     endtask
 
     // clock and inputs for the reset, as the case gives them

@@ -327,22 +327,22 @@ module sequencer_monitor #(
 endmodule
 
 module sequencer_limit_run #(
-    parameter     NAME          = "limits",
-    parameter real PERIOD_NS    = 10.0,
-    parameter int BIAS_CYCLES   = 1,
-    parameter int RESET_CYCLES  = 1,
-    parameter int COLD_CYCLES   = 1,
-    parameter int WAKE_CYCLES   = 1,
-    parameter int SHAPER_CYCLES = 1
+    parameter      NAME          = "limits",
+    parameter real PERIOD_NS     = 10.0,
+    parameter int  BIAS_CYCLES   = 1,
+    parameter int  RESET_CYCLES  = 1,
+    parameter int  COLD_CYCLES   = 1,
+    parameter int  WAKE_CYCLES   = 1,
+    parameter int  SHAPER_CYCLES = 1
 ) (
     input  logic clk,
     output bit   done
 );
     import sequencer_tb_states::*;
 
-    logic clock;
-
     localparam int LIMIT = BIAS_CYCLES + RESET_CYCLES + COLD_CYCLES + WAKE_CYCLES + SHAPER_CYCLES + 20;
+
+    logic clock;
 
     logic rst_n, pd;
     logic en, rst_csa, wake, rst_sh, ready;
@@ -434,7 +434,6 @@ module sequencer_tb;
     int   failures;
     int   model_checks;
     bit   finished;
-    bit   main_done;
     bit   ones_done, byte_done, wide_done, product_done;
 
     syltra_model #(
@@ -461,21 +460,23 @@ module sequencer_tb;
 
     logic free_clock;
 
-    sequencer_limit_run #(.NAME("all counts 1")) ones (.clk(free_clock), .done(ones_done));
+    sequencer_limit_run #(
+        .NAME("all counts 1"), .PERIOD_NS(FAST_PERIOD_NS)
+    ) ones (.clk(free_clock), .done(ones_done));
 
     sequencer_limit_run #(
-        .NAME("COLD 255, 8-bit counter"), .BIAS_CYCLES(2), .RESET_CYCLES(3), .COLD_CYCLES(255),
-        .WAKE_CYCLES(4), .SHAPER_CYCLES(5)
+        .NAME("COLD 255, 8-bit counter"), .PERIOD_NS(FAST_PERIOD_NS), .BIAS_CYCLES(2), .RESET_CYCLES(3),
+        .COLD_CYCLES(255), .WAKE_CYCLES(4), .SHAPER_CYCLES(5)
     ) byte_wide (.clk(free_clock), .done(byte_done));
 
     sequencer_limit_run #(
-        .NAME("COLD 65535, 16-bit counter"), .BIAS_CYCLES(1), .RESET_CYCLES(1), .COLD_CYCLES(65535),
-        .WAKE_CYCLES(1), .SHAPER_CYCLES(1)
+        .NAME("COLD 65535, 16-bit counter"), .PERIOD_NS(FAST_PERIOD_NS), .BIAS_CYCLES(1), .RESET_CYCLES(1),
+        .COLD_CYCLES(65535), .WAKE_CYCLES(1), .SHAPER_CYCLES(1)
     ) word_wide (.clk(free_clock), .done(wide_done));
 
     sequencer_limit_run #(
-        .NAME("product counts"), .BIAS_CYCLES(100), .RESET_CYCLES(200), .COLD_CYCLES(50000),
-        .WAKE_CYCLES(30), .SHAPER_CYCLES(50)
+        .NAME("product counts"), .PERIOD_NS(FAST_PERIOD_NS), .BIAS_CYCLES(100), .RESET_CYCLES(200),
+        .COLD_CYCLES(50000), .WAKE_CYCLES(30), .SHAPER_CYCLES(50)
     ) product (.clk(free_clock), .done(product_done));
 
     // CLOCKS
@@ -599,7 +600,6 @@ module sequencer_tb;
         failures = 0;
         model_checks = 0;
         finished = 0;
-        main_done = 0;
         clock_running = 1'b1;
         vdda = 3.3;
         iref = 10.0e-6;
@@ -712,7 +712,6 @@ module sequencer_tb;
         pd = 1'b0;
         wait_state(READY, 5);
         settle(5);
-        main_done = 1;
 
         wait (ones_done && byte_done && wide_done && product_done);
         monitor.check_coverage(1, 8, 4);
