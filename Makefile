@@ -9,6 +9,7 @@ include mk/rtl.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/tb.mk
 
 # CHANNEL AT TT
 sim: rtl
