@@ -236,6 +236,13 @@ Sequencer
    0.25 us in the release synchroniser at a cold start; the hold term now uses not-EN. The
    co-simulation shim reported time reversal when ngspice stepped back; the timescale is 1 ns / 1 ns.
 
+Sequencer testbench
+   Icarus's ``$isunknown`` flagged known vectors and gave 188 false failures, so the testbench tests
+   for unknowns with a reduction XOR against ``1'bx``. A reset held low from time 0 by a declaration
+   initialiser makes no edge in Icarus, so the outputs stayed unknown until a clock edge; the reset
+   test drives RST_N by assignment, which Icarus sees at time 0. That case is a simulation artefact,
+   not a fault of the sequencer.
+
 Gain bench step control
    In one of the ten mismatch samples the WAKE release at 1 us stalled ngspice's step control
    (timestep too small). The gain bench limits its step to 5 ns; the ten samples then give 16.49 to
