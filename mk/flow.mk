@@ -1,0 +1,4 @@
+# SEQUENCER THROUGH OPENROAD
+.PHONY: flow
+flow:
+	flow/run.sh
