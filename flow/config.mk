@@ -8,10 +8,9 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# The flow repairs every corner it is given, so both extremes go in.
+# The flow repairs every corner it is given, so both extremes of the platform's SLOW_LIB_FILES
+# and FAST_LIB_FILES go in.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
