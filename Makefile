@@ -10,6 +10,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/tb.mk
+include mk/flow.mk
 
 # CHANNEL AT TT
 sim: rtl
