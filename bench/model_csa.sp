@@ -1,0 +1,68 @@
+* Model fit, CSA: charge to FB, Mf decay and recovery, FB clip, and Mf's drop at 70 nA
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2 ileak=0 cdet=32p
+.param qmev=5 tq=4u
+
+.include fixture.inc
+.include ../spice/csa.spice
+.include ../spice/cr_pz.spice
+
+* BIAS AND CONTROLS
+* the bias cell's currents and references from sources, as in the CSA step bench
+Ibcsa vdda ibcsa dc 10u
+Ibka vdda ibka dc 1u
+Vbl vbl 0 1.5
+Vcm vcm 0 1.5
+Ven en 0 {vdd}
+Venb enb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vwake wake 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+Vwakeb wakeb 0 pwl(0 0 1u 0 1.005u {vdd})
+
+* CHARGE
+Iq 0 det pulse(0 {qmev*44.26e-15/10n} {tq} 1n 1n 9n 1)
+
+Xcsa vdda 0 in fb vgf vbl ibcsa ibka en enb rst rstb wake wakeb csa
+Xcr 0 fb x vgf cr_pz
+* int1 input resistor into its virtual ground
+XR1 x r1a 0 rppd w=2u l=13.54u b=0
+XR2 r1a vcm 0 rppd w=2u l=13.54u b=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(fb) v(in)
+
+* SMALL CHARGE
+tran 1n 60u 0 10n
+let v = v(fb)
+wrdata small.dat v
+
+* 100 MEV RECOVERY
+alterparam qmev=100
+reset
+tran 20n 300u 0 20n
+let v = v(fb)
+wrdata large.dat v
+
+* CLIP
+alterparam qmev=250
+reset
+tran 2n 8u 0 5n
+let v = v(fb)
+wrdata clip.dat v
+
+* MF DROP AT 70 NA
+* WAKE closed in the operating point, so the servo holds FB at VBL and Mf carries the leakage
+alterparam qmev=0
+alterparam ileak=70n
+reset
+op
+let mf_drop_v = v(in) - v(fb)
+print mf_drop_v
+.endc
+.end

@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number channel model, fitted from block simulations."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, check_scale, read_table  # noqa: E402
+
+MEV_CHARGE = 44.26e-15      # C per MeV in silicon
+LEAKAGE_OP = 70e-9          # A, the leakage of the bench's DC point
+
+
+class FitError(Exception):
+    pass
+
+
+# MF CHARACTERISTIC
+# Mf and its pole-zero copies are one long PMOS whose gate VGF follows FB through a replica. The
+# FB side of the channel has the overdrive e, the other side e + u, and the square law gives the
+# current. e is VOV at rest and drops while VGF lags a fast fall of FB.
+
+def mf_current(u, e, r0, vov):
+    gain = 1.0 / (r0 * vov)
+    return 0.5 * gain * (max(e + u, 0.0) ** 2 - max(e, 0.0) ** 2)
+
+
+def mf_drop(current, r0, vov):
+    """Mf's DC drop at a steady current, with VGF settled."""
+    gain = 1.0 / (r0 * vov)
+    square = vov ** 2 + 2.0 * current / gain
+    return -vov + math.sqrt(square) if square > 0 else -vov
+
+
+# MODEL TWIN
+# The same discrete steps as model/syltra_model.sv, so that a fit here is the model's fit.
+
+class Params(dict):
+    """Model parameters by their SystemVerilog names."""
+
+    def r0(self):
+        return self["TAU_F_US"] * 1e-6 / self.cf()
+
+    def cf(self):
+        return MEV_CHARGE / (self["FB_MV_MEV"] * 1e-3)
+
+
+def csa_step(state, current, params, dt):
+    """One step of the CSA. state holds u (across Cf), g (VGF lag reference), y (FB deviation)."""
+    r0, vov, cf = params.r0(), params["VOV_MF_V"], params.cf()
+    e = vov + state["y_ideal"] - state["g"]
+    state["u"] += dt * (current - mf_current(state["u"], e, r0, vov)) / cf
+    state["y_ideal"] = -state["u"] + state["u_ref"]
+    if state["y_ideal"] < state["g"]:
+        state["g"] = max(state["y_ideal"], state["g"] - params["SLEW_MF_V_US"] * 1e6 * dt)
+    else:
+        state["g"] = state["y_ideal"]
+    state["e"] = vov + state["y_ideal"] - state["g"]
+    rise = 1.0 - math.exp(-dt / (params["TAU_RISE_NS"] * 1e-9))
+    state["y_rise"] += (state["y_ideal"] - state["y_rise"]) * rise
+    state["y"] = max(state["y_rise"], -params["FB_SWING_V"])
+
+
+def shaper_step(state, params, dt, y, e):
+    """One step of the CR with its Mf copies, the two integrators and the amplifiers' pole."""
+    r0, vov, cf = params.r0(), params["VOV_MF_V"], params.cf()
+    decay_d = math.exp(-dt / (params["TAU_D_NS"] * 1e-9))
+    state["v"] = -y + (state["v"] + y) * decay_d - dt * mf_current(state["v"], e, r0, vov) / cf
+    x = y + state["v"]
+    integrate = 1.0 - math.exp(-dt / (params["TAU_INT_NS"] * 1e-9))
+    amplify = 1.0 - math.exp(-dt / (params["TAU_AMP_NS"] * 1e-9))
+    state["s1"] += (x - state["s1"]) * integrate
+    state["s2"] += (state["s1"] - state["s2"]) * integrate
+    state["s3"] += (state["s2"] - state["s3"]) * amplify
+    return state["s3"]
+
+
+def shaper_state():
+    return {"v": 0.0, "s1": 0.0, "s2": 0.0, "s3": 0.0}
+
+
+def csa_state(u=0.0):
+    """A CSA that has just taken the charge u * Cf, before VGF has moved."""
+    return {"u": u, "u_ref": 0.0, "g": 0.0, "y_ideal": -u, "y_rise": -u, "y": -u, "e": 0.0}
+
+
+def unit_peak(params, dt):
+    """Peak of the shaper chain, per volt of CSA step, for a small charge; the model's own sum."""
+    small = 1e-3
+    csa = csa_state()
+    shaper = shaper_state()
+    csa["u"] = small
+    peak = 0.0
+    for _ in range(int(round(20e-6 / dt))):
+        csa_step(csa, 0.0, params, dt)
+        out = -shaper_step(shaper, params, dt, csa["y"], csa["e"]) / small
+        peak = max(peak, out)
+    return peak
+
+
+def shaper_gain(params, dt):
+    """Gain from s3 to OUT for the sensitivity in SENS_MV_MEV."""
+    return -params["SENS_MV_MEV"] / (params["FB_MV_MEV"] * unit_peak(params, dt))
+
+
+# CSA FITS
+
+def pulse_window(path, charge_time, baseline_before):
+    table = read_table(path, ["time", "v"])
+    time, volts = table["time"], table["v"]
+    check_scale(time, path, "time")
+    if not time[0] <= baseline_before < charge_time < time[-1]:
+        raise FitError(f"{path}: the baseline and charge times must lie in the record, in that order")
+    baseline = float(np.interp(baseline_before, time, volts))
+    after = time >= charge_time
+    return time[after] - charge_time, volts[after] - baseline, baseline
+
+
+def fit_step(time, deviation, mev):
+    """CSA step per MeV and rise time constant from the first microsecond of a small charge."""
+    early = time <= 1e-6
+    if np.count_nonzero(early) < 20:
+        raise FitError("fewer than 20 samples in the first microsecond after the charge")
+    t, v = time[early], deviation[early]
+    if -v.min() < 1e-3 * mev:
+        raise FitError(f"no falling step at FB: the lowest deviation is {v.min():.3g} V")
+
+    def curve(t, step, tau, start, slope):
+        ramp = np.clip(t - start, 0, None)
+        return -step * (1 - np.exp(-ramp / tau)) + slope * ramp
+
+    guess = (-v.min(), 10e-9, 5e-9, 0.0)
+    bounds = ([0, 1e-10, 0, -1e5], [10, 1e-6, 50e-9, 1e5])
+    (step, tau, start, _), _ = optimize.curve_fit(curve, t, v, p0=guess, bounds=bounds,
+                                                  x_scale=(0.1, 1e-8, 1e-9, 1e3))
+    return {"FB_MV_MEV": 1e3 * step / mev, "TAU_RISE_NS": 1e9 * tau}
+
+
+def simulate_decay(params, start_deviation, times, dt):
+    """FB deviation of the CSA twin from a fallen FB at time zero, sampled at times."""
+    csa = csa_state(-start_deviation)
+    steps = int(math.ceil(times[-1] / dt)) + 1
+    track = np.empty(steps + 1)
+    track[0] = csa["y_ideal"]
+    for index in range(steps):
+        csa_step(csa, 0.0, params, dt)
+        track[index + 1] = csa["y_ideal"]
+    return np.interp(times, dt * np.arange(steps + 1), track)
+
+
+def fit_mf(small, large, drop, step, dt=20e-9):
+    """TAU_F_US, VOV_MF_V and SLEW_MF_V_US from the small decay, the 100 MeV recovery and Mf's drop
+    at LEAKAGE_OP. small and large are (time from the charge, FB deviation) pairs."""
+    if not 0 < drop < 1.5:
+        raise FitError(f"Mf's drop at {LEAKAGE_OP * 1e9:.0f} nA is {drop:.3g} V, outside 0 to 1.5 V")
+    records = []
+    for time, deviation in (small, large):
+        after = time >= 0.3e-6
+        t, v = time[after] - time[after][0], deviation[after]
+        if len(t) < 20 or v[0] >= 0:
+            raise FitError("the FB record after the charge is too short or does not fall")
+        grid = np.linspace(0, t[-1], 300)
+        records.append((grid, np.interp(grid, t, v), -v[0]))
+
+    def model(values):
+        tau, vov, slew = values
+        params = Params(step, TAU_F_US=tau, VOV_MF_V=vov, SLEW_MF_V_US=slew, TAU_RISE_NS=1.0,
+                        FB_SWING_V=10.0)
+        return params
+
+    def residuals(values):
+        params = model(values)
+        parts = []
+        for grid, target, start in records:
+            parts.append((simulate_decay(params, -start, grid, dt) - target) / start)
+        parts.append(np.array([(mf_drop(LEAKAGE_OP, params.r0(), values[1]) - drop) / drop]))
+        return np.concatenate(parts)
+
+    guess = (25.0, 0.5, 0.01)
+    bounds = ([1.0, 0.02, 1e-4], [500.0, 5.0, 10.0])
+    result = optimize.least_squares(residuals, guess, bounds=bounds, x_scale=(10, 0.3, 0.01))
+    if not result.success:
+        raise FitError(f"the Mf fit did not converge: {result.message}")
+    tau, vov, slew = result.x
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    return {"TAU_F_US": tau, "VOV_MF_V": vov, "SLEW_MF_V_US": slew}, rms
+
+
+# SHAPER FIT
+
+def simulate_shaper(params, time, fb_deviation, dt):
+    """s3 of the shaper twin driven by a recorded FB deviation, sampled at time."""
+    grid = np.arange(0.0, time[-1] + dt, dt)
+    drive = np.interp(grid, time, fb_deviation)
+    gate = np.full_like(grid, params["VOV_MF_V"])
+    low = 0.0
+    slew = params["SLEW_MF_V_US"] * 1e6 * dt
+    for index, level in enumerate(drive):
+        low = max(level, low - slew) if level < low else level
+        gate[index] += level - low
+    state = shaper_state()
+    output = np.empty_like(grid)
+    for index in range(len(grid)):
+        output[index] = shaper_step(state, params, dt, drive[index], gate[index])
+    return np.interp(time, grid, output)
+
+
+def fit_shaper(time, fb_deviation, out_deviation, mf_params, dt):
+    """TAU_D_NS, TAU_INT_NS, TAU_AMP_NS and the FB-to-OUT gain from one channel pulse."""
+    if np.max(np.abs(out_deviation)) < 1e-3:
+        raise FitError("no pulse at OUT")
+
+    def residuals(values):
+        params = Params(mf_params, TAU_D_NS=values[0], TAU_INT_NS=values[1], TAU_AMP_NS=values[2])
+        shaped = simulate_shaper(params, time, fb_deviation, dt)
+        return (values[3] * shaped - out_deviation) / np.max(np.abs(out_deviation))
+
+    guess = (250.0, 250.0, 30.0, -6.0)
+    bounds = ([20.0, 20.0, 2.0, -100.0], [2000.0, 2000.0, 500.0, 100.0])
+    result = optimize.least_squares(residuals, guess, bounds=bounds, x_scale=(100, 100, 10, 1))
+    if not result.success:
+        raise FitError(f"the shaper fit did not converge: {result.message}")
+    tau_d, tau_int, tau_amp, _ = result.x
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+
+    # The gain is set on the peak, which the model is judged on, rather than on the whole shape
+    fitted = {"TAU_D_NS": tau_d, "TAU_INT_NS": tau_int, "TAU_AMP_NS": tau_amp}
+    shaped = simulate_shaper(Params(mf_params, **fitted), time, fb_deviation, dt)
+    top = int(np.argmax(np.abs(out_deviation)))
+    if shaped[int(np.argmax(np.abs(shaped)))] == 0:
+        raise FitError("the fitted shaper gives no pulse")
+    gain = out_deviation[top] / shaped[int(np.argmax(np.abs(shaped)))]
+    return fitted, gain, rms
+
+
+# COMMANDS
+
+def read_pair(path, names):
+    table = read_table(path, ["time"] + names)
+    check_scale(table["time"], path, "time")
+    return table
+
+
+def command_csa(args):
+    time, small, baseline = pulse_window(args.small, args.charge_time, args.baseline_before)
+    step = fit_step(time, small, args.small_mev)
+    large_time, large, _ = pulse_window(args.large, args.charge_time, args.baseline_before)
+    if -large.min() < 0.5 * step["FB_MV_MEV"] * 1e-3 * args.large_mev:
+        raise FitError(f"{args.large}: the large charge moves FB by {large.min():.3g} V only")
+    mf, rms = fit_mf((time, small), (large_time, large), args.drop, step)
+    clip = read_table(args.clip, ["time", "v"])
+    swing = baseline - float(clip["v"].min())
+    if not 0.1 < swing < 3.0:
+        raise FitError(f"{args.clip}: FB's swing to its clip is {swing:.3g} V")
+    figures = dict(step, **mf)
+    figures["FB_SWING_V"] = swing
+    figures["csa_fit_rms_pct"] = 100 * rms
+    return figures
+
+
+def command_shaper(args):
+    table = read_pair(args.file, ["out", "fb"])
+    time = table["time"]
+    if not time[0] <= args.baseline_before < args.charge_time < time[-1]:
+        raise FitError("the baseline and charge times must lie in the record, in that order")
+    base_out = float(np.interp(args.baseline_before, time, table["out"]))
+    base_fb = float(np.interp(args.baseline_before, time, table["fb"]))
+    after = time >= args.charge_time
+    stop = time <= args.charge_time + args.window
+    keep = after & stop
+    if np.count_nonzero(keep) < 50:
+        raise FitError("fewer than 50 samples in the fit window")
+    t = time[keep] - args.charge_time
+    mf_params = Params(parse_params(args.params))
+    for name in ("TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_MV_MEV"):
+        if name not in mf_params:
+            raise FitError(f"the CSA parameters lack {name}")
+    fitted, gain, rms = fit_shaper(t, table["fb"][keep] - base_fb,
+                                   table["out"][keep] - base_out, mf_params, args.dt * 1e-9)
+    params = Params(mf_params, **fitted)
+    params.setdefault("TAU_RISE_NS", 10.0)
+    params.setdefault("FB_SWING_V", 10.0)
+    figures = dict(fitted)
+    figures["SENS_MV_MEV"] = -gain * params["FB_MV_MEV"] * unit_peak(params, args.dt * 1e-9)
+    figures["BASELINE_V"] = base_out
+    figures["shaper_fit_rms_pct"] = 100 * rms
+    if args.clip:
+        clip = read_table(args.clip, ["time", "out"])
+        top = float(clip["out"].max())
+        if top - base_out < 0.5:
+            raise FitError(f"{args.clip}: OUT rises by {top - base_out:.3g} V only, no clip")
+        figures["OUT_MAX_V"] = top
+    return figures
+
+
+def parse_params(lines):
+    params = {}
+    for line in lines:
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise FitError(f"unparsed parameter line: {line}")
+        try:
+            params[name.strip()] = float(value)
+        except ValueError:
+            raise FitError(f"parameter {name.strip()} is not a number: {value.strip()}") from None
+        if not math.isfinite(params[name.strip()]):
+            raise FitError(f"parameter {name.strip()} is not finite")
+    return params
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no such file: {path}")
+    return path.read_text().splitlines()
+
+
+def parser():
+    top = argparse.ArgumentParser(description=__doc__)
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    csa = kinds.add_parser("csa", help="CSA step, Mf decay and FB clip",
+                           description="Files have the header `time v` (FB). Prints FB_MV_MEV, "
+                           "TAU_RISE_NS, TAU_F_US, VOV_MF_V, SLEW_MF_V_US, FB_SWING_V and "
+                           "csa_fit_rms_pct.")
+    csa.add_argument("small")
+    csa.add_argument("large")
+    csa.add_argument("clip")
+    csa.add_argument("--drop", type=float, required=True, metavar="V",
+                     help=f"IN - FB at {LEAKAGE_OP * 1e9:.0f} nA of leakage, from the operating point")
+    csa.add_argument("--small-mev", type=float, default=5.0)
+    csa.add_argument("--large-mev", type=float, default=100.0)
+    csa.add_argument("--charge-time", type=float, required=True, metavar="T")
+    csa.add_argument("--baseline-before", type=float, required=True, metavar="T")
+    csa.set_defaults(run=command_csa)
+
+    shaper = kinds.add_parser("shaper", help="shaper from FB to OUT",
+                              description="FILE has the header `time out fb` from a channel "
+                              "pulse. --params gives the CSA parameters as `NAME = value` lines. "
+                              "Prints TAU_D_NS, TAU_INT_NS, TAU_AMP_NS, SENS_MV_MEV, BASELINE_V, "
+                              "shaper_fit_rms_pct and, with --clip, OUT_MAX_V.")
+    shaper.add_argument("file")
+    shaper.add_argument("--params", type=read_params, required=True, metavar="FILE")
+    shaper.add_argument("--clip", metavar="FILE", help="channel run whose OUT reaches its clip")
+    shaper.add_argument("--charge-time", type=float, required=True, metavar="T")
+    shaper.add_argument("--baseline-before", type=float, required=True, metavar="T")
+    shaper.add_argument("--window", type=float, default=5e-6, metavar="T")
+    shaper.add_argument("--dt", type=float, default=2.0, metavar="NS", help="the model's step")
+    shaper.set_defaults(run=command_shaper)
+    return top
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        figures = args.run(args)
+    except (FitError, MeasureError) as error:
+        print(f"model_fit.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
