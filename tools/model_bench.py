@@ -133,7 +133,7 @@ def printed(text, name):
 
 def params_header(params, path):
     body = ", ".join(f".{name}({value:.8g})" for name, value in params.items())
-    Path(path).write_text(f"`define MODEL_PARAMS #({body})\n")
+    Path(path).write_text(f"`define MODEL_PARAMS #({body})\n" if body else "`define MODEL_PARAMS\n")
 
 
 def run_model(params, folder, charges, extra=()):
