@@ -8,6 +8,7 @@ all: rtl
 include mk/rtl.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
 
 # CHANNEL AT TT
 sim: rtl

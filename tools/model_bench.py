@@ -16,7 +16,9 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-SIM_ERRORS = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)",
+# A singular matrix that gmin stepping then solves is no failure; the transient fallback is one,
+# because it can leave the operating point unsettled.
+SIM_ERRORS = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*transient op)",
                         re.IGNORECASE)
 
 CHARGE_TIME = 6e-6
@@ -138,7 +140,7 @@ def params_header(params, path):
 
 def run_model(params, folder, charges, extra=()):
     """Icarus run of the model with params on a charge list; returns its printed lines."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     params_header(params, folder / "model_params.svh")
     (folder / "charges.txt").write_text("".join(f"{gap:g} {mev:g}\n" for gap, mev in charges))
     sources = [folder / "model_params.svh", ROOT / "rtl/sequencer.sv", ROOT / "model/syltra_model.sv",
