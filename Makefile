@@ -11,6 +11,7 @@ include mk/layout.mk
 include mk/records.mk
 include mk/tb.mk
 include mk/flow.mk
+include mk/model.mk
 
 # CHANNEL AT TT
 sim: rtl
