@@ -1,0 +1,234 @@
+Syltra datasheet
+================
+
+Syltra is a hard macro for IHP SG13G2 that reads one silicon strip. A charge-sensitive preamplifier
+(CSA) with an NMOS input device, capacitively matched to a 32 pF strip, integrates the hole charge
+on a 4.4 pF feedback capacitor, and a CR-RC² shaper turns the step into a positive semi-gaussian pulse
+of 16.6 mV/MeV at OUT, peaking after about 700 ns. The analog channel runs from 3.0 to 3.6 V on the
+kit's sg13_hv MOS devices, from -40 to 125 C. A sequencer in the 1.2 V domain powers the channel
+down on PD and wakes it in a fixed sequence, and raises READY once the channel has settled.
+
+```
+ PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
+                     `-> READY
+ IREF -> [bias] -> IB_*, VBL, VCM
+ IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> [buffer] -> OUT
+```
+
+The detector couples to the gate of the input device through a 120 pF capacitor, and a slow servo
+holds the CSA output FB at VBL (1.5 V). A long triode PMOS across the feedback capacitor gives the
+continuous reset and carries the detector leakage, and twenty copies of it across the differentiator
+cancel its pole. The CSA core is drawn and extracted; every figure below that involves the CSA comes
+from its extracted netlist.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and substrate
+   * - VDDD, VSSD
+     - supply
+     - 1.2 V ±10%
+     - sequencer and level-shifter inputs
+   * - IN
+     - input
+     - 1.5 V
+     - detector anode (holes)
+   * - OUT
+     - output
+     - 0.67 V baseline at tt
+     - shaped pulse, positive, into 20 pF
+   * - IREF
+     - input
+     - about 0.7 V
+     - 10 uA reference current, also in power-down
+   * - PD
+     - input
+     - VDDD
+     - power-down, active high
+   * - CLK
+     - input
+     - VDDD
+     - 10 MHz sequencer clock; it may stop in power-down and in READY
+   * - RST_N
+     - input
+     - VDDD
+     - sequencer reset, active low; forces a cold start on the next release
+   * - READY
+     - output
+     - VDDD
+     - the channel has settled and takes charge
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Channel
+     - Supply
+   * - Power-down
+     - PD high or RST_N low, at once
+     - bias, CSA, shaper and output off; a keeper holds FB at VBL and sinks the leakage, keep-alive
+       replicas hold the input gate and the Mf gate, the references stay on
+     - 4.34 uA at most at 3.6 V and 125 C (pd bench, every corner)
+   * - Waking
+     - PD low and RST_N high, through a two-stage synchroniser
+     - bias on, WAKE bypasses the slow filters and the gate pseudo-resistor, then the shaper reset
+       is released
+     - rising to the active figure
+   * - Ready
+     - the sequence ends
+     - every block on
+     - 11.79 mW at 3.3 V, tt (channel bench)
+
+The power-down keeps the CSA's charge state: the reset stays open and nothing moves charge onto the
+coupling capacitor, so a wake-up starts from the operating point at either leakage.
+
+Wake-up sequence
+----------------
+
+The sequencer counts on CLK. PD and RST_N act at once and asynchronously; their release passes a
+two-stage synchroniser. The counts are the RTL's parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - EN
+     - RST_CSA
+     - WAKE
+     - RST_SH
+     - READY
+   * - OFF
+     - until release
+     - 0
+     - 0
+     - 1 (0 while RST_N is low)
+     - 1
+     - 0
+   * - BIAS
+     - 100 (10 us)
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - RESET (cold start only)
+     - 200 (20 us)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - COLD (cold start only)
+     - 50000 (5 ms)
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - WAKE (warm start only)
+     - 30 (3 us)
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - SHAPER
+     - 51 (5.1 us)
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - READY
+     - until PD
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+
+RST_N low sets a cold-start flag, so the first release after a reset runs the cold start (about
+5.035 ms to READY), which sets the coupling capacitor and lets IN settle through the feedback PMOS.
+Every later PD release runs the warm start, 18.4 us from the PD release to READY (channel bench,
+tt, extracted core).
+
+Results
+-------
+
+FILLED FROM THE SIGN-OFF RUN
+
+Curves
+------
+
+.. image:: pulse_corners.png
+
+The 50 MeV pulse of the gain bench at the four corners (extracted CSA core, the other blocks'
+schematics).
+
+.. image:: channel_tt.png
+
+The whole circuit at tt from 10 us before the PD release after 2 ms of power-down (channel bench,
+extracted core).
+
+.. image:: enc_cdet.png
+
+ENC against the detector capacitance at tt, zero leakage (noise bench, extracted core, ``make
+enc-cdet``).
+
+.. image:: csa_core_layout.png
+
+The drawn CSA core, 154,140 um².
+
+Pulse train
+-----------
+
+A 20 kHz train of charges piles up at FB, since the feedback PMOS returns FB within 1% only after
+100 to 250 us. On transistors at tt (``make train``, extracted core) the peak of ten charges 50 us
+apart moves as below; the table is ``doc/records/train_transistors.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge per pulse
+     - First peak
+     - Lowest peak against the first
+     - Lowest FB
+   * - 50 MeV
+     - 833.5 mV
+     - within 0.3%
+     - 0.976 V
+   * - 100 MeV
+     - 1650.2 mV
+     - -0.03%
+     - 0.396 V
+   * - 120 MeV
+     - 1950.3 mV
+     - -1.5%
+     - 0.166 V
+   * - 150 MeV
+     - 2179 mV (OUT clips)
+     - -18%
+     - 0.042 V
+
+So at 20 kHz the channel keeps its peaks within 1% up to 100 MeV a pulse at tt, and the pile-up limit
+lies between 100 and 120 MeV, where FB falls below its 0.35 V floor.
+
+Not run, and not met
+--------------------
+
+FILLED FROM THE SIGN-OFF RUN

@@ -4,8 +4,9 @@ Syltra is an open hard macro for IHP SG13G2: one charge-sensitive preamplifier a
 channel that reads a 32 pF silicon strip collecting holes. It gives a positive semi-gaussian pulse of
 16.6 mV/MeV at OUT into 20 pF, runs from 3.0 to 3.6 V on sg13_hv MOS from -40 to 125 C, and has a
 power-down pin with a sequenced wake-up. Every block is transistors, the CSA core is drawn and
-extracted, and the sequencer is SystemVerilog; the real-number model, the logic's own benches and
-its flow come later.
+extracted, and the sequencer is SystemVerilog. A real-number SystemVerilog model of the channel,
+fitted at each corner from block simulations, serves the chip's simulations, and the sequencer has
+its own testbench, reset test and routed block from the stock OpenROAD flow.
 
 ```
             VDDD domain                          VDDA domain (3.0 to 3.6 V)
@@ -85,6 +86,29 @@ start (reset closed for 20 us, WAKE held for 5 ms while IN settles through Mf) o
 18.4 us from PD release to READY. The bias phase is that long because the fold cascode gate's filter
 must settle before WAKE opens.
 
+`tb/sequencer_tb.sv` checks the sequencer inside the model: every state and its count, PD and RST_N
+in every state, the cold-start flag, the counts at their limits and the order of the outputs, and it
+prints the number of failed checks. `tb/reset_test.sv` counts the outputs left unknown after reset in
+Icarus. `flow/run.sh` takes the sequencer through the stock OpenROAD flow for ihp-sg13g2 with slow and
+fast corners and a 5% derate, and prints the worst setup and hold slack and the router's violations.
+
+![Routed sequencer](doc/sequencer_routed_layout.png)
+
+## Model
+
+`model/syltra_model.sv` has the macro's pins, with VDDA, IREF, IN (current) and OUT as reals, and
+contains the sequencer itself. The CSA steps FB by Q/Cf with a rise pole and a clip, and FB returns
+through a square-law Mf whose gate follows FB only at a limited slew, so a large charge recovers more
+slowly than a small one, as on transistors. The shaper is the CR with its pole-zero copies, two
+integrators and one amplifier pole, with OUT clipped at its rails. The power-down and wake-up levels
+of OUT come from the whole-circuit bench at tt.
+
+The `model` bench fits these parameters at each corner from two block decks (`bench/model_csa.sp`
+for the CSA with its detector and differentiator, `bench/model_shaper.sp` for the chain from FB to
+OUT) through the extracted core, runs the model in Icarus for 50 MeV, and compares its peak with the
+gain bench's transistors at the same corner, which the fit never sees. `tools/model_fit.py` holds the
+fits.
+
 ## Results
 
 Figures are from `signoff run signoff/syltra.toml` at tt (3.3 V, 27 C) and at the worst of the four
@@ -145,7 +169,8 @@ are made by `tools/plot_out.py` and `tools/plot_pulses.py` from the runs' data.
 
 The project needs the `signoff` command (the sign-off of this project, `signoff help`), ngspice 45
 with XSPICE and its Icarus co-simulation, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with the packages of `requirements.txt`, and Magic for the drawn core. Only a run that ends
+Python 3 with the packages of `requirements.txt`, Magic for the drawn core, and OpenROAD,
+Yosys with read_slang and OpenROAD-flow-scripts (`$FLOW_HOME`) for the sequencer's flow. Only a run that ends
 in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 
 | Command | What it does |
@@ -154,6 +179,13 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the CSA core into `build/layout/` and writes its merged extraction |
 | `make -j3 crossings` | each block's shortest bench at the crossing corners, into `build/crossings/results.txt` |
+| `make tb` | the sequencer testbench and the reset test in Icarus, around the model |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow/` |
+| `make model` | the model bench at tt |
+| `make model-linearity` | the 64-charge linearity record on the model, into `doc/records/` |
+| `make model-train` | the 20 kHz train on the model, charges from 20 to 140 MeV, into `doc/records/` |
+| `make train` | the 20 kHz train on transistors at tt, 50 to 150 MeV, into `doc/records/` |
+| `make enc-cdet` | ENC against detector capacitance at tt, into `doc/records/` and `doc/enc_cdet.png` |
 | `make enc` | prints the ENC sizing table of M1 |
 | `make char` | reruns the sg13_hv_nmos characterisation and rewrites `tools/hv_nmos.json` |
 
@@ -161,6 +193,8 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro for integration, with every row at every corner.
+- `doc/records/`: the records of the make targets above.
 - `doc/design_review.rst`: the cases found in the plan and where each is covered.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the crossing runs.
