@@ -253,6 +253,35 @@ Channel bench run time
    20 us). The bench keeps the buffered clock, runs at the default reltol and keeps its timeline to
    150 us.
 
+MODEL AND FLOW
+--------------
+
+Charge lost between model steps
+   A 10 ns charge that lined up with the model's 2 ns steps brought only 80% of its charge, because IN
+   was sampled once a step. The model now integrates IN between its own events, so a pulse brings its
+   whole charge whatever the step.
+
+Shaper gain of the model
+   The least-squares fit of the shaper's response put the model's gain 1.4% under the transistors'
+   10 MeV peak of the shaper deck. The gain is now set on that peak, and the time constants come from
+   the fit.
+
+Singular matrix at slow_cold
+   Every operating point of the model's block decks at slow_cold warns of a singular matrix before
+   ngspice's dynamic gmin stepping converges, and the model bench first failed on that warning. It now
+   fails on errors, aborts, 'timestep too small' and the transient fallback only.
+
+Model fault with no figure
+   The first model fault, the Mf replica sink ten times too long, left FB unrecovered within the
+   csa_step bench's 400 us, so ``csa_recovery`` had no value at all. The planted length is five times
+   too long, which gives 244 to 348 us over the corners, a measured miss.
+
+Flow synthesis hook
+   The hook that checks the sequencer's SYNTHESIS branch failed with 'invalid command name "-show"',
+   because in the flow's Yosys Tcl ``eval`` is Tcl's own command; it is called through ``tee -q -s
+   result.string eval -show cold_limit``. The flow's Yosys also runs quietly, so the hook prints its
+   own line for the check.
+
 SIZING SCRIPT AND MEASUREMENTS
 ------------------------------
 
