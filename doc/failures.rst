@@ -236,6 +236,13 @@ Sequencer
    0.25 us in the release synchroniser at a cold start; the hold term now uses not-EN. The
    co-simulation shim reported time reversal when ngspice stepped back; the timescale is 1 ns / 1 ns.
 
+WAKE hazard at the bias start
+   WAKE was the OR of wake_q and not-EN, two flops that changed in opposite directions on the clock
+   edge that entered BIAS (and at PD entry during the wake-up), so the synthesised gates could put a
+   short low pulse on WAKE, which opens the gate's bypass for that moment. wake_q is now cleared by
+   RST_N alone and set in OFF, so it is already high when EN rises and stays high when PD drops EN. The
+   outputs at the pins are unchanged (sequencer testbench, failures = 0).
+
 Sequencer testbench
    Icarus's ``$isunknown`` flagged known vectors and gave 188 false failures, so the testbench tests
    for unknowns with a reduction XOR against ``1'bx``. A reset held low from time 0 by a declaration

@@ -124,16 +124,25 @@ module sequencer #(
         if (!active_n) begin
             en      <= 1'b0;
             rst_csa <= 1'b0;
-            wake_q  <= 1'b0;
             rst_sh  <= 1'b1;
             ready   <= 1'b0;
         end else begin
             en      <= (next != OFF);
             rst_csa <= (next == RESET);
-            wake_q  <= (next == BIAS) || (next == RESET) || (next == COLD) || (next == WAKE);
             rst_sh  <= !(state == SHAPER || state == READY);
             ready   <= (next == READY);
         end
+    end
+
+    // WAKE HOLD
+    // wake_q is cleared by RST_N alone and set in OFF, so it is already high when EN rises and still
+    // high when PD drops EN. The two terms of WAKE then never change in opposite directions at once,
+    // which would let the gates put a short low pulse on WAKE.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wake_q <= 1'b0;
+        else
+            wake_q <= (next == OFF) || (next == BIAS) || (next == RESET) || (next == COLD) || (next == WAKE);
     end
 
     // Hold WAKE through PD and the release synchroniser, so the keep-alive replica holds the input gate
