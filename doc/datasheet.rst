@@ -172,6 +172,31 @@ Results
 
 FILLED FROM THE SIGN-OFF RUN
 
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Run
+     - Figure
+   * - Self-checking testbench around the model (``tb/sequencer_tb.sv``)
+     - ``sequencer`` bench, Icarus
+     - SEQUENCER FAILURES
+   * - Reset test (``tb/reset_test.sv``)
+     - ``sequencer`` bench, Icarus
+     - SEQUENCER UNKNOWN
+   * - Stock OpenROAD flow, slow and fast corners, 5% derate (``flow/run.sh``)
+     - ``flow`` bench
+     - FLOW FIGURES
+
+The routed sequencer has 196 cells on 124.5 um by 124.5 um. The flow's own KLayout DRC of the block
+(run once outside CI) reports only density and fill-coverage rules, which a block without metal fill
+breaks; the chip's fill meets them. The flow's LVS is not run, because it fails as installed.
+
+.. image:: sequencer_routed_layout.png
+
 Curves
 ------
 
@@ -190,9 +215,41 @@ extracted core).
 ENC against the detector capacitance at tt, zero leakage (noise bench, extracted core, ``make
 enc-cdet``).
 
+.. image:: records/model_linearity.png
+
+The linearity record on the model at tt, 64 charges from 2 to 100 MeV at 0 and 70 nA
+(``make model-linearity``).
+
 .. image:: csa_core_layout.png
 
 The drawn CSA core, 154,140 um².
+
+Model
+-----
+
+``model/syltra_model.sv`` is a real-number SystemVerilog view of the macro for the chip's
+simulations. It has the macro's pins (VDDA, IREF, IN as a current and OUT as reals) and contains the
+sequencer's RTL, so its power states and wake-up follow the same counts as the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode (``mode``)
+     - OUT in the model
+   * - OFF (0): EN low (PD high or RST_N low)
+     - 1.521 V, the power-down level of the whole-circuit bench at tt
+   * - unpowered: VDDA below 2.7 V or IREF below 5 uA
+     - 0 V, whatever the sequencer does
+   * - Waking (1): EN high, READY low
+     - settles towards 1.428 V with 1 us while the shaper is in reset, then to the baseline with
+       0.3 us once RST_SH is released
+   * - Ready (2)
+     - baseline plus the shaped pulse
+
+During the first 3 us after EN rises the transistors' OUT rings by up to 0.45 V (channel bench, tt);
+the model gives only the envelope. The model's parameters are fitted at each corner by the ``model``
+bench, and its defaults are the tt fit. Its shaper peak at 50 MeV against the transistors' gain bench
+at the same corner is the ``model_agreement`` row in the results above.
 
 Pulse train
 -----------
@@ -226,7 +283,10 @@ apart moves as below; the table is ``doc/records/train_transistors.txt``.
      - 0.042 V
 
 So at 20 kHz the channel keeps its peaks within 1% up to 100 MeV a pulse at tt, and the pile-up limit
-lies between 100 and 120 MeV, where FB falls below its 0.35 V floor.
+lies between 100 and 120 MeV, where FB falls below its 0.35 V floor. The model's train
+(``make model-train``, ``doc/records/model_train.txt``) is compared below.
+
+MODEL TRAIN COMPARISON
 
 Not run, and not met
 --------------------

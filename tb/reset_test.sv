@@ -1,3 +1,5 @@
+// Reset test of the sequencer and the model in Icarus: no output may stay unknown.
+
 `timescale 1ns / 1ps
 
 module reset_case #(

@@ -1,3 +1,5 @@
+// Self-checking testbench of the sequencer inside the channel model.
+
 `timescale 1ns / 1ps
 
 // STATE CODES OF THE SEQUENCER
