@@ -215,10 +215,15 @@ extracted core).
 ENC against the detector capacitance at tt, zero leakage (noise bench, extracted core, ``make
 enc-cdet``).
 
+.. image:: linearity_corners.png
+
+The peaks of the linearity bench against their best-fit line at the four corners, 0 nA (``make
+linearity-plot``, extracted core). int2's output falls to about 0.3 V at 100 MeV at fast_cold, where
+its sink compresses, so the largest charge bends down.
+
 .. image:: records/model_linearity.png
 
-The linearity record on the model at tt, 64 charges from 2 to 100 MeV at 0 and 70 nA
-(``make model-linearity``).
+The 64-charge linearity record on the model at tt, at 0 and 70 nA (``make model-linearity``).
 
 .. image:: csa_core_layout.png
 

@@ -47,3 +47,14 @@ doc/records/enc_cdet.txt: bench/noise.sp rtl layout
 doc/enc_cdet.png: doc/records/enc_cdet.txt tools/plot_record.py
 	python3 tools/plot_record.py $< $@ --x "detector capacitance (pF)" --y "ENC (e- rms)" \
 	    --title "ENC at tt, zero leakage, extracted core" --limit 1000
+
+# LINEARITY AT THE CORNERS
+.PHONY: linearity-plot
+linearity-plot: doc/linearity_corners.png
+
+doc/linearity_corners.png: bench/linearity.sp tools/plot_linearity.py rtl layout
+	@# signoff sim exits non-zero on the missed linearity row; the plot fails on a missing file instead
+	signoff sim signoff/syltra.toml linearity --samples 0 -j 2 --out $(RECORD_DIR)/linearity --at ileak=0 \
+	    > $(RECORD_DIR)/linearity.log 2>&1 || true
+	python3 tools/plot_linearity.py $@ \
+	    $(foreach corner,tt slow_hot slow_cold fast_cold,$(corner)=$(RECORD_DIR)/linearity/spec/linearity/$(corner)_ileak_0.0/linearity.dat)

@@ -112,17 +112,21 @@ def require_event(peak, scale, what):
 
 # KINDS
 
-def measure_inl(args):
-    table = read_table(args.file, ["charge_mev", "peak_v"])
-    charge, peak = table["charge_mev"], table["peak_v"]
+def line_residuals(charge, peak, where):
+    """Peak less its least-squares line, in % of the line's value at the largest charge, and the slope."""
     if len(charge) < 3 or len(np.unique(charge)) < 3:
-        raise MeasureError(f"{args.file}: the fit needs three different charges or more")
+        raise MeasureError(f"{where}: the fit needs three different charges or more")
     slope, offset = np.polyfit(charge, peak, 1)
     span = slope * charge.max()
     if span <= 0:
-        raise MeasureError(f"{args.file}: the peak does not grow with the charge")
-    deviation = np.abs(peak - (offset + slope * charge))
-    return {"inl_pct": 100 * deviation.max() / span, "slope_mv_mev": 1e3 * slope}
+        raise MeasureError(f"{where}: the peak does not grow with the charge")
+    return 100 * (peak - (offset + slope * charge)) / span, slope
+
+
+def measure_inl(args):
+    table = read_table(args.file, ["charge_mev", "peak_v"])
+    residual, slope = line_residuals(table["charge_mev"], table["peak_v"], args.file)
+    return {"inl_pct": np.abs(residual).max(), "slope_mv_mev": 1e3 * slope}
 
 
 def measure_pm(args):

@@ -185,6 +185,7 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 | `make model-linearity` | the 64-charge linearity record on the model, into `doc/records/` |
 | `make model-train` | the 20 kHz train on the model, charges from 20 to 140 MeV, into `doc/records/` |
 | `make train` | the 20 kHz train on transistors at tt, 50 to 150 MeV, into `doc/records/` |
+| `make linearity-plot` | the linearity bench at the four corners, plotted into `doc/linearity_corners.png` |
 | `make enc-cdet` | ENC against detector capacitance at tt, into `doc/records/` and `doc/enc_cdet.png` |
 | `make enc` | prints the ENC sizing table of M1 |
 | `make char` | reruns the sg13_hv_nmos characterisation and rewrites `tools/hv_nmos.json` |
