@@ -72,8 +72,10 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Recovery stated as 100 to 250 us; linearity charges start from a settled baseline. The gate
        pseudo-resistor's well is on G, so the servo, which rails after a large charge, no longer
        draws charge off the gate through its junction at 125 C.
-     - csa_step bench, row ``csa_recovery``, 97 to 148 us over the corners. The 20 kHz train on
-       transistors and the model is not built yet.
+     - csa_step bench, row ``csa_recovery``, 97 to 148 us over the corners. The 20 kHz train of ten
+       charges on transistors at tt (``make train``) keeps every peak within 0.03% at 100 MeV and
+       loses 1.5% at 120 MeV, where FB falls to 0.17 V, so the pile-up limit lies between 100 and
+       120 MeV; the same train on the model (``make model-train``) is compared in the datasheet.
    * - R9
      - Breaking the CSA loop by voltage injection overstates the loop gain fifteen times.
      - False pass.
