@@ -1,4 +1,4 @@
-* Model fit, CSA: charge to FB, Mf decay and recovery, FB clip, and Mf's drop at 70 nA
+* Model fit, CSA: charge to FB, Mf decay and recovery, FB's knee, and Mf's drop at 70 nA
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -49,12 +49,18 @@ tran 20n 300u 0 20n
 let v = v(fb)
 wrdata large.dat v
 
-* CLIP
-alterparam qmev=250
-reset
-tran 2n 8u 0 5n
-let v = v(fb)
-wrdata clip.dat v
+* LARGE STEPS
+* FB's deepest drop for each charge; the first charge sets the small-signal line
+echo "charge_mev drop_v" > fb_steps.dat
+foreach charge 50 100 120 130 140 150 170 200
+  alterparam qmev = $charge
+  reset
+  tran 2n 6u 0 5n
+  meas tran base find v(fb) at=3.9u
+  meas tran low min v(fb) from=4u to=6u
+  let drop = base - low
+  echo "$charge $&drop" >> fb_steps.dat
+end
 
 * MF DROP AT 70 NA
 * WAKE closed in the operating point, so the servo holds FB at VBL and Mf carries the leakage

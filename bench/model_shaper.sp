@@ -1,4 +1,4 @@
-* Model fit, shaper from FB to OUT: a 10 MeV charge for the transfer, and 200 MeV for OUT's clip
+* Model fit, shaper from FB to OUT: a 10 MeV charge for the transfer, large charges for OUT's knee, 200 MeV for its clip
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -38,6 +38,19 @@ tran 2n 12u 0 5n
 let out = v(out)
 let fb = v(xdut.fb)
 wrdata transfer.dat out fb
+
+* LARGE STEPS
+* OUT's peak for each charge; the first charge sets the small-signal line
+echo "charge_mev peak_v" > out_steps.dat
+foreach charge 50 80 100 110 120
+  alterparam qmev = $charge
+  reset
+  tran 2n 9u 0 5n
+  meas tran base find v(out) at=5.95u
+  meas tran top max v(out) from=6u to=9u
+  let peak = top - base
+  echo "$charge $&peak" >> out_steps.dat
+end
 
 * CLIP
 alterparam qmev=200

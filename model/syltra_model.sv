@@ -19,7 +19,8 @@ module syltra_model #(
     parameter real TAU_F_US      = 27.32,     // small-signal Mf decay, Rf Cf
     parameter real VOV_MF_V      = 0.387,     // Mf overdrive at rest
     parameter real SLEW_MF_V_US  = 0.0132,    // VGF's fall after a fast FB step
-    parameter real FB_SWING_V    = 1.459,     // FB's clip below its baseline
+    parameter real FB_LIMIT_V    = 1.461,     // FB's deepest drop below its baseline
+    parameter real FB_KNEE_ORDER = 13.84,      // sharpness of FB's knee
     parameter real SERVO_TAU_MS  = 60.0,      // Rp Cc, WAKE open
     parameter real WAKE_TAU_US   = 1.0,       // servo with WAKE closed
 
@@ -29,6 +30,8 @@ module syltra_model #(
     parameter real TAU_INT_NS    = 226.9,
     parameter real TAU_AMP_NS    = 227.0,
     parameter real BASELINE_V    = 0.6653,
+    parameter real OUT_LIMIT_V   = 3.156,      // OUT's highest swing above the baseline, int2's sink
+    parameter real OUT_KNEE_ORDER = 4.662,      // sharpness of OUT's knee
     parameter real OUT_MAX_V     = 2.857,
     parameter real OUT_MIN_V     = 0.0,
 
@@ -115,6 +118,14 @@ module syltra_model #(
     assign powered = (VDDA >= VDDA_MIN_V) && (IREF >= IREF_MIN_A);
     assign fb_drop = -fb;
 
+    // COMPRESSION
+    // A swing in the signal direction tends to its limit, with a knee where the small-signal line
+    // meets the limit; a swing the other way passes unchanged.
+    function automatic real compress(input real swing, input real limit, input real order);
+        if (swing <= 0.0) return swing;
+        return swing / (1.0 + (swing / limit) ** order) ** (1.0 / order);
+    endfunction
+
     // SMALL-SIGNAL PEAK
     // The shaper gain comes from SENS_MV_MEV through the peak of these same steps for a small
     // charge, so SENS_MV_MEV is exactly the model's peak per MeV.
@@ -129,7 +140,7 @@ module syltra_model #(
             sg  = (sfi < sg) ? ((sfi > sg - SLEW_MF_V_US * 1e6 * DT) ? sfi : sg - SLEW_MF_V_US * 1e6 * DT) : sfi;
             se  = VOV_MF_V + sfi - sg;
             sfr = sfr + (sfi - sfr) * (1.0 - $exp(-DT / (TAU_RISE_NS * 1e-9)));
-            sfb = (sfr > -FB_SWING_V) ? sfr : -FB_SWING_V;
+            sfb = -compress(-sfr, FB_LIMIT_V, FB_KNEE_ORDER);
             scr = -sfb + (scr + sfb) * $exp(-DT / (TAU_D_NS * 1e-9)) - DT * mf_current(scr, se) / CF;
             s1  = s1 + (sfb + scr - s1) * (1.0 - $exp(-DT / (TAU_INT_NS * 1e-9)));
             s2  = s2 + (s1 - s2) * (1.0 - $exp(-DT / (TAU_INT_NS * 1e-9)));
@@ -213,7 +224,7 @@ module syltra_model #(
         e = VOV_MF_V + fb_ideal - gate;
 
         fb_rise = fb_rise + (fb_ideal - fb_rise) * rise_step;
-        fb = (fb_rise > -FB_SWING_V) ? fb_rise : -FB_SWING_V;
+        fb = -compress(-fb_rise, FB_LIMIT_V, FB_KNEE_ORDER);
 
         // CR WITH POLE-ZERO COPIES OF MF
         cr = -fb + (cr + fb) * cr_decay - DT * mf_current(cr, e) / CF;
@@ -239,7 +250,7 @@ module syltra_model #(
         else
             level = level + (BASELINE_V - level) * settle_step;
 
-        out = level + gain * amp;
+        out = level + compress(gain * amp, OUT_LIMIT_V, OUT_KNEE_ORDER);
         if (out > OUT_MAX_V) out = OUT_MAX_V;
         if (out < OUT_MIN_V) out = OUT_MIN_V;
         OUT = out;

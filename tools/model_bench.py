@@ -26,6 +26,9 @@ BASELINE_BEFORE = 5.9e-6
 CSA_CHARGE_TIME = 4e-6
 CSA_BASELINE_BEFORE = 3.9e-6
 COMPARED_MEV = 50.0
+# the charges of the transistors' linearity bench, so that the two INL figures compare
+LINEARITY_MEV = (2.0, 5.0, 10.0, 20.0, 35.0, 50.0, 75.0, 100.0)
+LINEARITY_GAP_US = 200.0
 
 
 class BenchError(Exception):
@@ -191,7 +194,7 @@ def fit(env, dt_ns):
 
     csa_log = simulate(decks["model_csa"], folder)
     csa = model_fit.command_csa(argparse.Namespace(
-        small=folder / "small.dat", large=folder / "large.dat", clip=folder / "clip.dat",
+        small=folder / "small.dat", large=folder / "large.dat", steps=folder / "fb_steps.dat",
         drop=printed(csa_log, "mf_drop_v"), small_mev=5.0, large_mev=100.0,
         charge_time=CSA_CHARGE_TIME, baseline_before=CSA_BASELINE_BEFORE))
 
@@ -199,7 +202,8 @@ def fit(env, dt_ns):
     lines = [f"{name} = {float(value)!r}" for name, value in csa.items() if name.isupper()]
     shaper = model_fit.command_shaper(argparse.Namespace(
         file=folder / "transfer.dat", params=lines, clip=folder / "clip_out.dat",
-        charge_time=CHARGE_TIME, baseline_before=BASELINE_BEFORE, window=5e-6, dt=dt_ns))
+        steps=folder / "out_steps.dat", charge_time=CHARGE_TIME, baseline_before=BASELINE_BEFORE,
+        window=5e-6, dt=dt_ns))
 
     params = {name: value for name, value in list(csa.items()) + list(shaper.items())
               if name.isupper()}
@@ -222,6 +226,20 @@ def compare(env, params, decks):
             "peak_err_pct": 100 * abs(model_peak - transistor_peak) / abs(transistor_peak)}
 
 
+def model_linearity(params, folder):
+    """INL of the model in % of full scale over LINEARITY_MEV, each charge from a settled baseline."""
+    folder = Path(folder) / "model_linearity"
+    folder.mkdir(exist_ok=True)
+    schedule = [(LINEARITY_GAP_US, mev) for mev in LINEARITY_MEV]
+    rows = pulses(run_model(params, folder, schedule, ["+cold_cycles=100", "+settle_us=20"]))
+    if [row.get("mev") for row in rows] != list(LINEARITY_MEV):
+        raise BenchError(f"the model's linearity run gave {len(rows)} pulses for {len(LINEARITY_MEV)} charges")
+    table = folder / "linearity.dat"
+    table.write_text("charge_mev peak_v\n" + "".join(f"{row['mev']:g} {row['peak_v']:.9g}\n" for row in rows))
+    figures = measure.measure_inl(argparse.Namespace(file=table))
+    return {"model_inl_pct": figures["inl_pct"], "model_slope_mv_mev": figures["slope_mv_mev"]}
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(description=__doc__)
     top.add_argument("--dt", type=float, default=2.0, metavar="NS", help="the model's step")
@@ -231,6 +249,7 @@ def main(argv=None):
         env = environment()
         params, quality, decks = fit(env, args.dt)
         figures = compare(env, params, decks)
+        figures.update(model_linearity(params, env["SIGNOFF_DIR"]))
     except (BenchError, model_fit.FitError, measure.MeasureError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

@@ -15,6 +15,8 @@ from measure import MeasureError, check_scale, read_table  # noqa: E402
 
 MEV_CHARGE = 44.26e-15      # C per MeV in silicon
 LEAKAGE_OP = 70e-9          # A, the leakage of the bench's DC point
+LINEAR_FB = {"FB_LIMIT_V": 100.0, "FB_KNEE_ORDER": 4.0}
+LINEAR_OUT = {"OUT_LIMIT_V": 100.0, "OUT_KNEE_ORDER": 4.0}
 
 
 class FitError(Exception):
@@ -36,6 +38,17 @@ def mf_drop(current, r0, vov):
     gain = 1.0 / (r0 * vov)
     square = vov ** 2 + 2.0 * current / gain
     return -vov + math.sqrt(square) if square > 0 else -vov
+
+
+# COMPRESSION
+# A stage's swing x in its signal direction becomes x / (1 + (x / limit)^order)^(1 / order). It is
+# linear well below the limit, tends to the limit far above it, and the order sets how sharp the knee
+# is where the two lines meet. A swing against the signal direction passes unchanged.
+
+def compress(swing, limit, order):
+    if swing <= 0.0:
+        return swing
+    return swing / (1.0 + (swing / limit) ** order) ** (1.0 / order)
 
 
 # MODEL TWIN
@@ -64,7 +77,7 @@ def csa_step(state, current, params, dt):
     state["e"] = vov + state["y_ideal"] - state["g"]
     rise = 1.0 - math.exp(-dt / (params["TAU_RISE_NS"] * 1e-9))
     state["y_rise"] += (state["y_ideal"] - state["y_rise"]) * rise
-    state["y"] = max(state["y_rise"], -params["FB_SWING_V"])
+    state["y"] = -compress(-state["y_rise"], params["FB_LIMIT_V"], params["FB_KNEE_ORDER"])
 
 
 def shaper_step(state, params, dt, y, e):
@@ -171,7 +184,7 @@ def fit_mf(small, large, drop, step, dt=20e-9):
     def model(values):
         tau, vov, slew = values
         params = Params(step, TAU_F_US=tau, VOV_MF_V=vov, SLEW_MF_V_US=slew, TAU_RISE_NS=1.0,
-                        FB_SWING_V=10.0)
+                        **LINEAR_FB)
         return params
 
     def residuals(values):
@@ -239,6 +252,81 @@ def fit_shaper(time, fb_deviation, out_deviation, mf_params, dt):
     return fitted, gain, rms
 
 
+# KNEE FITS
+# The steps' peaks are compared with the twin's own peaks for the same charges, without the
+# compression being fitted. The first step is the reference that puts the two on one line, so the
+# fit sees only the departure from the small-signal line.
+
+def fit_knee(linear, peaks, what):
+    """Limit and knee order that compress the twin's linear peaks onto the measured peaks."""
+    linear, peaks = np.asarray(linear, float), np.asarray(peaks, float)
+    if len(linear) < 3 or len(linear) != len(peaks):
+        raise FitError(f"{what}: the knee needs three steps or more")
+    if np.any(linear <= 0) or np.any(peaks <= 0):
+        raise FitError(f"{what}: every step must swing in the signal direction")
+    if np.any(np.diff(linear) <= 0):
+        raise FitError(f"{what}: the steps must be in rising order of charge")
+    target = peaks * linear[0] / peaks[0]
+    ratio = target / linear
+    if ratio.min() > 0.99:
+        raise FitError(f"{what}: no step is compressed by 1% or more, so the knee is not found")
+    if ratio.max() > 1.02:
+        raise FitError(f"{what}: a step is {100 * (ratio.max() - 1):.2g}% above the small-signal line")
+    # a stage at its limit may give back a millivolt or two between the largest steps
+    if np.any(np.diff(target) < -0.002 * target.max()):
+        raise FitError(f"{what}: the peaks fall as the charge grows")
+
+    def residuals(values):
+        limit, order = values
+        return np.array([compress(x, limit, order) for x in linear]) / target - 1.0
+
+    guess = (1.2 * target.max(), 8.0)
+    bounds = ([0.5 * target.max(), 1.0], [20.0 * target.max(), 60.0])
+    result = optimize.least_squares(residuals, guess, bounds=bounds, x_scale=(0.1 * target.max(), 1.0))
+    if not result.success:
+        raise FitError(f"{what}: the knee fit did not converge: {result.message}")
+    limit, order = result.x
+    return limit, order, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def csa_swings(params, charges, dt=2e-9, stop=2e-6):
+    """The twin's deepest FB drop below its baseline for each charge, in V."""
+    swings = []
+    for mev in charges:
+        csa = csa_state()
+        current = mev * MEV_CHARGE / 10e-9
+        deepest = 0.0
+        for index in range(int(round(stop / dt))):
+            csa_step(csa, current if index * dt < 10e-9 else 0.0, params, dt)
+            deepest = max(deepest, -csa["y"])
+        swings.append(deepest)
+    return np.array(swings)
+
+
+def out_swings(params, charges, dt, stop=4e-6):
+    """The twin's OUT peak above its baseline for each charge, in V, before OUT's own compression."""
+    gain = shaper_gain(params, dt)
+    swings = []
+    for mev in charges:
+        csa = csa_state()
+        shaper = shaper_state()
+        current = mev * MEV_CHARGE / 10e-9
+        top = 0.0
+        for index in range(int(round(stop / dt))):
+            csa_step(csa, current if index * dt < 10e-9 else 0.0, params, dt)
+            top = max(top, gain * shaper_step(shaper, params, dt, csa["y"], csa["e"]))
+        swings.append(top)
+    return np.array(swings)
+
+
+def read_steps(path, column):
+    table = read_table(path, ["charge_mev", column])
+    charges, values = table["charge_mev"], table[column]
+    if np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
+        raise FitError(f"{path}: the charges must be positive and rising")
+    return charges, values
+
+
 # COMMANDS
 
 def read_pair(path, names):
@@ -248,19 +336,21 @@ def read_pair(path, names):
 
 
 def command_csa(args):
-    time, small, baseline = pulse_window(args.small, args.charge_time, args.baseline_before)
+    time, small, _ = pulse_window(args.small, args.charge_time, args.baseline_before)
     step = fit_step(time, small, args.small_mev)
     large_time, large, _ = pulse_window(args.large, args.charge_time, args.baseline_before)
     if -large.min() < 0.5 * step["FB_MV_MEV"] * 1e-3 * args.large_mev:
         raise FitError(f"{args.large}: the large charge moves FB by {large.min():.3g} V only")
     mf, rms = fit_mf((time, small), (large_time, large), args.drop, step)
-    clip = read_table(args.clip, ["time", "v"])
-    swing = baseline - float(clip["v"].min())
-    if not 0.1 < swing < 3.0:
-        raise FitError(f"{args.clip}: FB's swing to its clip is {swing:.3g} V")
+
+    charges, drops = read_steps(args.steps, "drop_v")
+    linear = csa_swings(Params(step, **mf, **LINEAR_FB), charges)
+    limit, order, knee_rms = fit_knee(linear, drops, f"{args.steps}: FB")
     figures = dict(step, **mf)
-    figures["FB_SWING_V"] = swing
+    figures["FB_LIMIT_V"] = limit
+    figures["FB_KNEE_ORDER"] = order
     figures["csa_fit_rms_pct"] = 100 * rms
+    figures["fb_knee_rms_pct"] = 100 * knee_rms
     return figures
 
 
@@ -285,7 +375,8 @@ def command_shaper(args):
                                    table["out"][keep] - base_out, mf_params, args.dt * 1e-9)
     params = Params(mf_params, **fitted)
     params.setdefault("TAU_RISE_NS", 10.0)
-    params.setdefault("FB_SWING_V", 10.0)
+    for name, value in LINEAR_FB.items():
+        params.setdefault(name, value)
     figures = dict(fitted)
     figures["SENS_MV_MEV"] = -gain * params["FB_MV_MEV"] * unit_peak(params, args.dt * 1e-9)
     figures["BASELINE_V"] = base_out
@@ -296,6 +387,20 @@ def command_shaper(args):
         if top - base_out < 0.5:
             raise FitError(f"{args.clip}: OUT rises by {top - base_out:.3g} V only, no clip")
         figures["OUT_MAX_V"] = top
+
+    # OUT'S KNEE
+    # The twin carries the fitted FB compression, so the knee here is the shaper's own. The clip run
+    # stays out of it: OUT_MAX_V is a hard rail on top of the knee.
+    if args.steps:
+        if "FB_LIMIT_V" not in mf_params or "FB_KNEE_ORDER" not in mf_params:
+            raise FitError("the CSA parameters lack FB_LIMIT_V or FB_KNEE_ORDER, which OUT's knee needs")
+        charges, peaks = read_steps(args.steps, "peak_v")
+        params["SENS_MV_MEV"] = figures["SENS_MV_MEV"]
+        linear = out_swings(params, charges, args.dt * 1e-9)
+        limit, order, knee_rms = fit_knee(linear, peaks, f"{args.steps}: OUT")
+        figures["OUT_LIMIT_V"] = limit
+        figures["OUT_KNEE_ORDER"] = order
+        figures["out_knee_rms_pct"] = 100 * knee_rms
     return figures
 
 
@@ -328,13 +433,15 @@ def parser():
     top = argparse.ArgumentParser(description=__doc__)
     kinds = top.add_subparsers(dest="kind", required=True)
 
-    csa = kinds.add_parser("csa", help="CSA step, Mf decay and FB clip",
-                           description="Files have the header `time v` (FB). Prints FB_MV_MEV, "
-                           "TAU_RISE_NS, TAU_F_US, VOV_MF_V, SLEW_MF_V_US, FB_SWING_V and "
-                           "csa_fit_rms_pct.")
+    csa = kinds.add_parser("csa", help="CSA step, Mf decay and FB's knee",
+                           description="SMALL and LARGE have the header `time v` (FB). STEPS has "
+                           "`charge_mev drop_v`, FB's deepest drop below its baseline for each "
+                           "charge, the first charge small enough to set the small-signal line. "
+                           "Prints FB_MV_MEV, TAU_RISE_NS, TAU_F_US, VOV_MF_V, SLEW_MF_V_US, "
+                           "FB_LIMIT_V, FB_KNEE_ORDER, csa_fit_rms_pct and fb_knee_rms_pct.")
     csa.add_argument("small")
     csa.add_argument("large")
-    csa.add_argument("clip")
+    csa.add_argument("steps")
     csa.add_argument("--drop", type=float, required=True, metavar="V",
                      help=f"IN - FB at {LEAKAGE_OP * 1e9:.0f} nA of leakage, from the operating point")
     csa.add_argument("--small-mev", type=float, default=5.0)
@@ -347,10 +454,14 @@ def parser():
                               description="FILE has the header `time out fb` from a channel "
                               "pulse. --params gives the CSA parameters as `NAME = value` lines. "
                               "Prints TAU_D_NS, TAU_INT_NS, TAU_AMP_NS, SENS_MV_MEV, BASELINE_V, "
-                              "shaper_fit_rms_pct and, with --clip, OUT_MAX_V.")
+                              "shaper_fit_rms_pct, with --clip OUT_MAX_V, and with --steps "
+                              "OUT_LIMIT_V, OUT_KNEE_ORDER and out_knee_rms_pct.")
     shaper.add_argument("file")
     shaper.add_argument("--params", type=read_params, required=True, metavar="FILE")
     shaper.add_argument("--clip", metavar="FILE", help="channel run whose OUT reaches its clip")
+    shaper.add_argument("--steps", metavar="FILE",
+                        help="`charge_mev peak_v`, OUT's peak above its baseline for large charges, "
+                        "the first charge small enough to set the small-signal line")
     shaper.add_argument("--charge-time", type=float, required=True, metavar="T")
     shaper.add_argument("--baseline-before", type=float, required=True, metavar="T")
     shaper.add_argument("--window", type=float, default=5e-6, metavar="T")

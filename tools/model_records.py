@@ -28,8 +28,9 @@ def model_defaults():
 
 
 def caption(target, params):
-    names = ["DT_NS", "FB_MV_MEV", "TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_SWING_V", "SENS_MV_MEV",
-             "TAU_D_NS", "TAU_INT_NS", "TAU_AMP_NS", "BASELINE_V", "OUT_MAX_V"]
+    names = ["DT_NS", "FB_MV_MEV", "TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_LIMIT_V",
+             "FB_KNEE_ORDER", "SENS_MV_MEV",
+             "TAU_D_NS", "TAU_INT_NS", "TAU_AMP_NS", "BASELINE_V", "OUT_LIMIT_V", "OUT_KNEE_ORDER", "OUT_MAX_V"]
     values = ", ".join(f"{name}={params[name]:g}" for name in names)
     return f"`make {target}`, model/syltra_model.sv with its tt defaults: {values}"
 
@@ -125,7 +126,7 @@ def train(args):
     with ThreadPoolExecutor(max_workers=2) as pool:
         outcomes = list(pool.map(one, jobs))
 
-    swing = params["FB_SWING_V"]
+    swing = params["FB_LIMIT_V"]
     clip_margin = 1e-3
     peaks, lowest = outcomes[0]
     lines = [f"# {caption('model-train', params)}",
