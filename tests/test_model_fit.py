@@ -14,7 +14,10 @@ import model_fit  # noqa: E402
 
 MF = {"TAU_F_US": 25.0, "VOV_MF_V": 0.4, "SLEW_MF_V_US": 0.013}
 SHAPER = {"TAU_D_NS": 240.0, "TAU_INT_NS": 220.0, "TAU_AMP_NS": 60.0}
-STEP = {"FB_MV_MEV": 10.0, "TAU_RISE_NS": 10.0, "FB_SWING_V": 1.4}
+STEP = {"FB_MV_MEV": 10.0, "TAU_RISE_NS": 10.0, "FB_LIMIT_V": 1.4, "FB_KNEE_ORDER": 12.0}
+FB_CHARGES = [50.0, 100.0, 120.0, 130.0, 140.0, 150.0, 170.0, 200.0]
+OUT_CHARGES = [50.0, 80.0, 100.0, 110.0, 120.0]
+OUT_KNEE = {"OUT_LIMIT_V": 3.0, "OUT_KNEE_ORDER": 5.0}
 
 
 def write(path, header, *columns):
@@ -54,20 +57,26 @@ def fb_record(mev, params, stop, sign=1.0):
     return time, volts
 
 
+def fb_steps(tmp_path, params, sign=1.0):
+    """FB's deepest drop for each of FB_CHARGES, from the twin with its knee."""
+    drops = sign * model_fit.csa_swings(params, FB_CHARGES)
+    return write(tmp_path / "fb_steps.dat", ["charge_mev", "drop_v"], FB_CHARGES, drops)
+
+
 def csa_files(tmp_path, params, sign=1.0):
     small = write(tmp_path / "small.dat", ["time", "v"], *fb_record(5, params, 60e-6, sign))
     large = write(tmp_path / "large.dat", ["time", "v"], *fb_record(100, params, 250e-6, sign))
-    clip = write(tmp_path / "clip.dat", ["time", "v"], *fb_record(250, params, 8e-6, sign))
+    steps = fb_steps(tmp_path, params, sign)
     drop = model_fit.mf_drop(model_fit.LEAKAGE_OP, params.r0(), params["VOV_MF_V"])
-    return small, large, clip, drop
+    return small, large, steps, drop
 
 
 # CSA
 
 def test_csa_known_answer(tmp_path, capsys):
     params = model_fit.Params(STEP, **MF)
-    small, large, clip, drop = csa_files(tmp_path, params)
-    code, figures, _ = run(capsys, "csa", small, large, clip, "--drop", drop,
+    small, large, steps, drop = csa_files(tmp_path, params)
+    code, figures, _ = run(capsys, "csa", small, large, steps, "--drop", drop,
                            "--charge-time", 4e-6, "--baseline-before", 3.9e-6)
     assert code == 0
     assert figures["FB_MV_MEV"] == pytest.approx(10.0, rel=0.01)
@@ -75,26 +84,63 @@ def test_csa_known_answer(tmp_path, capsys):
     assert figures["TAU_F_US"] == pytest.approx(25.0, rel=0.03)
     assert figures["VOV_MF_V"] == pytest.approx(0.4, rel=0.1)
     assert figures["SLEW_MF_V_US"] == pytest.approx(0.013, rel=0.15)
-    assert figures["FB_SWING_V"] == pytest.approx(1.4, rel=1e-3)
+    assert figures["FB_LIMIT_V"] == pytest.approx(1.4, rel=0.01)
+    assert figures["FB_KNEE_ORDER"] == pytest.approx(12.0, rel=0.1)
+    assert figures["fb_knee_rms_pct"] < 0.2
 
 
 def test_csa_rising_fb_fails(tmp_path, capsys):
     params = model_fit.Params(STEP, **MF)
-    small, large, clip, drop = csa_files(tmp_path, params, sign=-1.0)
-    fails(capsys, "csa", small, large, clip, "--drop", drop, "--charge-time", 4e-6,
+    small, large, steps, drop = csa_files(tmp_path, params, sign=-1.0)
+    fails(capsys, "csa", small, large, steps, "--drop", drop, "--charge-time", 4e-6,
+          "--baseline-before", 3.9e-6)
+
+
+def test_csa_knee_follows_the_steps(tmp_path, capsys):
+    """A limit twice as high moves the fitted limit with it."""
+    params = model_fit.Params(STEP, **MF)
+    small, large, _, drop = csa_files(tmp_path, params)
+    higher = model_fit.Params(params, FB_LIMIT_V=2.8)
+    steps = write(tmp_path / "higher.dat", ["charge_mev", "drop_v"], [50.0, 200.0, 260.0, 300.0, 400.0],
+                  model_fit.csa_swings(higher, [50.0, 200.0, 260.0, 300.0, 400.0]))
+    code, figures, _ = run(capsys, "csa", small, large, steps, "--drop", drop,
+                           "--charge-time", 4e-6, "--baseline-before", 3.9e-6)
+    assert code == 0
+    assert figures["FB_LIMIT_V"] == pytest.approx(2.8, rel=0.02)
+
+
+def test_csa_steps_without_knee_fail(tmp_path, capsys):
+    """Steps that stay on the small-signal line leave the knee unknown."""
+    params = model_fit.Params(STEP, **MF)
+    small, large, _, drop = csa_files(tmp_path, params)
+    linear = model_fit.Params(params, **model_fit.LINEAR_FB)
+    steps = write(tmp_path / "linear.dat", ["charge_mev", "drop_v"], FB_CHARGES,
+                  model_fit.csa_swings(linear, FB_CHARGES))
+    fails(capsys, "csa", small, large, steps, "--drop", drop, "--charge-time", 4e-6,
           "--baseline-before", 3.9e-6)
 
 
 def test_csa_bad_inputs(tmp_path, capsys):
     params = model_fit.Params(STEP, **MF)
-    small, large, clip, drop = csa_files(tmp_path, params)
+    small, large, steps, drop = csa_files(tmp_path, params)
     common = ["--charge-time", 4e-6, "--baseline-before", 3.9e-6]
-    fails(capsys, "csa", tmp_path / "absent.dat", large, clip, "--drop", drop, *common)
+    fails(capsys, "csa", tmp_path / "absent.dat", large, steps, "--drop", drop, *common)
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("time v\n0 1.5\n1e-6 x\n")
-    fails(capsys, "csa", small, garbled, clip, "--drop", drop, *common)
-    fails(capsys, "csa", small, large, clip, "--drop", -0.3, *common)
-    fails(capsys, "csa", small, large, clip, "--drop", drop, "--charge-time", 4e-6,
+    fails(capsys, "csa", small, garbled, steps, "--drop", drop, *common)
+    fails(capsys, "csa", small, large, tmp_path / "absent_steps.dat", "--drop", drop, *common)
+    garbled_steps = tmp_path / "garbled_steps.dat"
+    garbled_steps.write_text("charge_mev drop_v\n50 0.5\n100 one\n150 1.3\n")
+    fails(capsys, "csa", small, large, garbled_steps, "--drop", drop, *common)
+    wrong_column = tmp_path / "wrong_column.dat"
+    wrong_column.write_text(Path(steps).read_text().replace("drop_v", "peak_v"))
+    fails(capsys, "csa", small, large, wrong_column, "--drop", drop, *common)
+    unordered = tmp_path / "unordered.dat"
+    lines = Path(steps).read_text().splitlines()
+    unordered.write_text("\n".join([lines[0], lines[2], lines[1]] + lines[3:]) + "\n")
+    fails(capsys, "csa", small, large, unordered, "--drop", drop, *common)
+    fails(capsys, "csa", small, large, steps, "--drop", -0.3, *common)
+    fails(capsys, "csa", small, large, steps, "--drop", drop, "--charge-time", 4e-6,
           "--baseline-before", 5e-6)
 
 
@@ -107,6 +153,41 @@ def test_mf_characteristic():
     assert drop < 70e-9 * r0
     assert model_fit.mf_current(drop, vov, r0, vov) == pytest.approx(70e-9, rel=1e-9)
     assert model_fit.mf_current(1.0, vov - 1.0, r0, vov) == pytest.approx(vov / (2 * r0), rel=1e-9)
+
+
+# COMPRESSION
+
+def test_compress_known_values():
+    assert model_fit.compress(1.4, 1.4, 12.0) == pytest.approx(1.4 / 2 ** (1 / 12), rel=1e-12)
+    assert model_fit.compress(0.1, 1.4, 12.0) == pytest.approx(0.1, rel=1e-12)
+    assert model_fit.compress(100.0, 1.4, 12.0) == pytest.approx(1.4, rel=1e-9)
+    assert model_fit.compress(-2.0, 1.4, 12.0) == -2.0
+    # a softer knee compresses more at the same swing
+    assert model_fit.compress(1.0, 1.4, 3.0) < model_fit.compress(1.0, 1.4, 12.0)
+
+
+def test_knee_known_answer():
+    linear = np.array([0.5, 1.0, 1.2, 1.4, 1.6, 2.0])
+    peaks = 0.98 * np.array([model_fit.compress(x, 1.5, 10.0) for x in linear])
+    limit, order, rms = model_fit.fit_knee(linear, peaks, "steps")
+    assert limit == pytest.approx(1.5, rel=0.005)
+    assert order == pytest.approx(10.0, rel=0.02)
+    assert rms < 1e-4
+
+
+def test_knee_bad_steps():
+    linear = np.array([0.5, 1.0, 1.2, 1.4, 1.6, 2.0])
+    peaks = np.array([model_fit.compress(x, 1.5, 10.0) for x in linear])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(linear[:2], peaks[:2], "steps")
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(linear, -peaks, "steps")
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(linear, linear * (1 + 0.05 * linear), "steps")
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(linear[::-1], peaks[::-1], "steps")
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(linear, np.concatenate([peaks[:-1], [0.8 * peaks[-1]]]), "steps")
 
 
 # SHAPER
@@ -136,6 +217,14 @@ def shaper_files(tmp_path, gain):
     return params, transfer, clip, given
 
 
+def out_steps(tmp_path, params, knee):
+    """OUT's peaks for OUT_CHARGES: the twin's, through the given knee."""
+    sensitivity = 6.0 * STEP["FB_MV_MEV"] * model_fit.unit_peak(params, 2e-9)
+    linear = model_fit.out_swings(model_fit.Params(params, SENS_MV_MEV=sensitivity), OUT_CHARGES, 2e-9)
+    peaks = [model_fit.compress(x, knee["OUT_LIMIT_V"], knee["OUT_KNEE_ORDER"]) for x in linear]
+    return write(tmp_path / "out_steps.dat", ["charge_mev", "peak_v"], OUT_CHARGES, peaks)
+
+
 def test_shaper_known_answer(tmp_path, capsys):
     gain = -6.0
     params, transfer, clip, given = shaper_files(tmp_path, gain)
@@ -148,6 +237,38 @@ def test_shaper_known_answer(tmp_path, capsys):
     assert figures["BASELINE_V"] == pytest.approx(0.65, abs=1e-6)
     assert figures["OUT_MAX_V"] == pytest.approx(2.8, abs=1e-6)
     assert figures["shaper_fit_rms_pct"] < 0.5
+
+
+def test_shaper_knee_known_answer(tmp_path, capsys):
+    params, transfer, clip, given = shaper_files(tmp_path, -6.0)
+    steps = out_steps(tmp_path, params, OUT_KNEE)
+    code, figures, _ = run(capsys, "shaper", transfer, "--params", given, "--clip", clip, "--steps", steps,
+                           "--charge-time", 6e-6, "--baseline-before", 5.9e-6)
+    assert code == 0
+    # the shaper's time constants trade off a little, so the limit and order move together
+    assert figures["OUT_LIMIT_V"] == pytest.approx(3.0, rel=0.03)
+    assert figures["OUT_KNEE_ORDER"] == pytest.approx(5.0, rel=0.06)
+    assert figures["out_knee_rms_pct"] < 0.05
+    top = 2.0
+    assert model_fit.compress(top, figures["OUT_LIMIT_V"], figures["OUT_KNEE_ORDER"]) == \
+        pytest.approx(model_fit.compress(top, 3.0, 5.0), rel=5e-4)
+    assert figures["OUT_MAX_V"] == pytest.approx(2.8, abs=1e-6)
+
+
+def test_shaper_knee_doubled_limit(tmp_path, capsys):
+    params, transfer, _, given = shaper_files(tmp_path, -6.0)
+    knee = dict(OUT_KNEE, OUT_LIMIT_V=6.0)
+    charges = [100.0, 200.0, 250.0, 300.0]
+    sensitivity = 6.0 * STEP["FB_MV_MEV"] * model_fit.unit_peak(params, 2e-9)
+    wide = model_fit.Params(params, FB_LIMIT_V=100.0, SENS_MV_MEV=sensitivity)
+    linear = model_fit.out_swings(wide, charges, 2e-9)
+    steps = write(tmp_path / "wide.dat", ["charge_mev", "peak_v"], charges,
+                  [model_fit.compress(x, 6.0, knee["OUT_KNEE_ORDER"]) for x in linear])
+    given.write_text(given.read_text().replace("FB_LIMIT_V = 1.4", "FB_LIMIT_V = 100.0"))
+    code, figures, _ = run(capsys, "shaper", transfer, "--params", given, "--steps", steps,
+                           "--charge-time", 6e-6, "--baseline-before", 5.9e-6)
+    assert code == 0
+    assert figures["OUT_LIMIT_V"] == pytest.approx(6.0, rel=0.02)
 
 
 def test_shaper_inverted_output(tmp_path, capsys):
@@ -171,6 +292,16 @@ def test_shaper_bad_inputs(tmp_path, capsys):
     garbled.write_text(given.read_text() + "TAU_F_US 25\n")
     fails(capsys, "shaper", transfer, "--params", garbled, *common)
     fails(capsys, "shaper", transfer, "--params", given, "--clip", transfer, *common)
+    fails(capsys, "shaper", transfer, "--params", given, "--steps", tmp_path / "absent.dat", *common)
+    steps = out_steps(tmp_path, model_fit.Params(STEP, **MF, **SHAPER), OUT_KNEE)
+    fails(capsys, "shaper", transfer, "--params", partial, "--steps", steps, *common)
+    no_knee = tmp_path / "no_knee.txt"
+    no_knee.write_text("".join(line + "\n" for line in given.read_text().splitlines()
+                               if not line.startswith("FB_")))
+    fails(capsys, "shaper", transfer, "--params", no_knee, "--steps", steps, *common)
+    falling = write(tmp_path / "falling.dat", ["charge_mev", "peak_v"], OUT_CHARGES,
+                    [-0.5, -0.8, -1.0, -1.1, -1.2])
+    fails(capsys, "shaper", transfer, "--params", given, "--steps", falling, *common)
 
 
 # BENCH HELPERS
@@ -239,8 +370,47 @@ def test_model_peak_is_its_sensitivity(tmp_path, mev):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_clips(tmp_path):
+    """FB tends to its limit and OUT stops at its rail."""
     params = dict(STEP, **MF, **SHAPER, SENS_MV_MEV=16.6, BASELINE_V=0.65, OUT_MAX_V=2.0)
     text = model_bench.run_model(params, tmp_path, [(0.0, 200.0)], ["+cold_cycles=100", "+settle_us=20"])
     row = model_bench.pulses(text)[0]
     assert row["peak_v"] == pytest.approx(2.0 - 0.65, abs=1e-6)
-    assert row["lowest_fb_v"] == pytest.approx(-1.4, abs=1e-6)
+    assert row["lowest_fb_v"] == pytest.approx(-model_fit.compress(2.0, 1.4, 12.0), rel=0.003)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+@pytest.mark.parametrize("mev", [60.0, 120.0])
+def test_model_knees_match_the_twin(tmp_path, mev):
+    """The Icarus model compresses FB and OUT as the fit's twin does."""
+    params = model_fit.Params(STEP, **MF, **SHAPER, **OUT_KNEE, SENS_MV_MEV=16.6, BASELINE_V=0.65,
+                              OUT_MAX_V=3.3, FB_LIMIT_V=1.2)
+    text = model_bench.run_model(params, tmp_path, [(0.0, mev)], ["+cold_cycles=100", "+settle_us=20"])
+    row = model_bench.pulses(text)[0]
+    linear = model_fit.out_swings(params, [mev], 2e-9)[0]
+    expected = model_fit.compress(linear, OUT_KNEE["OUT_LIMIT_V"], OUT_KNEE["OUT_KNEE_ORDER"])
+    assert row["peak_v"] == pytest.approx(expected, rel=0.002)
+    assert row["lowest_fb_v"] == pytest.approx(-model_fit.csa_swings(params, [mev])[0], rel=0.002)
+    if mev > 100:
+        assert row["peak_v"] < 0.95 * 16.6e-3 * mev
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_model_linearity_known_answer(tmp_path):
+    """The model's INL is that of its OUT knee on the small-signal line, and near zero without it."""
+    params = dict(STEP, **MF, **SHAPER, SENS_MV_MEV=16.6, BASELINE_V=0.65, OUT_MAX_V=3.3,
+                  FB_LIMIT_V=100.0, OUT_LIMIT_V=2.0, OUT_KNEE_ORDER=4.0)
+    charges = np.array(model_bench.LINEARITY_MEV)
+    peaks = np.array([model_fit.compress(16.6e-3 * mev, 2.0, 4.0) for mev in charges])
+    slope, offset = np.polyfit(charges, peaks, 1)
+    expected = 100 * np.max(np.abs(peaks - offset - slope * charges)) / (slope * charges.max())
+    assert expected > 1.0
+    figures = model_bench.model_linearity(params, tmp_path)
+    assert figures["model_inl_pct"] == pytest.approx(expected, rel=0.05)
+    straight = model_bench.model_linearity(dict(params, OUT_LIMIT_V=100.0), tmp_path)
+    assert straight["model_inl_pct"] < 0.1
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_model_linearity_bad_params(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_linearity({"NO_SUCH_PARAMETER": 1.0}, tmp_path)
