@@ -45,9 +45,9 @@ echo "charge_mev peak_v" > out_steps.dat
 foreach charge 50 80 100 110 120
   alterparam qmev = $charge
   reset
-  tran 2n 9u 0 5n
+  tran 2n 8u 0 5n
   meas tran base find v(out) at=5.95u
-  meas tran top max v(out) from=6u to=9u
+  meas tran top max v(out) from=6u to=8u
   let peak = top - base
   echo "$charge $&peak" >> out_steps.dat
 end

@@ -13,14 +13,14 @@ module syltra_model #(
     parameter real DT_NS         = 2.0,       // integration step
 
     // CSA and Mf
-    // Defaults are the tt fit of the model bench (signoff sim signoff/syltra.toml model --corner tt).
+    // Defaults are the tt fit of the model bench (signoff sim signoff/syltra.toml model --corner tt --samples 0).
     parameter real FB_MV_MEV     = 9.703,     // FB step per MeV, magnitude
     parameter real TAU_RISE_NS   = 9.31,
     parameter real TAU_F_US      = 27.32,     // small-signal Mf decay, Rf Cf
     parameter real VOV_MF_V      = 0.387,     // Mf overdrive at rest
     parameter real SLEW_MF_V_US  = 0.0132,    // VGF's fall after a fast FB step
-    parameter real FB_LIMIT_V    = 1.461,     // FB's deepest drop below its baseline
-    parameter real FB_KNEE_ORDER = 13.84,      // sharpness of FB's knee
+    parameter real FB_LIMIT_V    = 1.461,     // FB's drop below its baseline tends to this
+    parameter real FB_KNEE_ORDER = 13.84,     // sharpness of FB's knee
     parameter real SERVO_TAU_MS  = 60.0,      // Rp Cc, WAKE open
     parameter real WAKE_TAU_US   = 1.0,       // servo with WAKE closed
 
@@ -30,9 +30,9 @@ module syltra_model #(
     parameter real TAU_INT_NS    = 226.9,
     parameter real TAU_AMP_NS    = 227.0,
     parameter real BASELINE_V    = 0.6653,
-    parameter real OUT_LIMIT_V   = 3.156,      // OUT's highest swing above the baseline, int2's sink
-    parameter real OUT_KNEE_ORDER = 4.662,      // sharpness of OUT's knee
-    parameter real OUT_MAX_V     = 2.857,
+    parameter real OUT_LIMIT_V   = 3.156,     // int2's sink: OUT's swing tends to this
+    parameter real OUT_KNEE_ORDER = 4.662,    // sharpness of OUT's knee
+    parameter real OUT_MAX_V     = 2.857,     // rail, from the 200 MeV run
     parameter real OUT_MIN_V     = 0.0,
 
     // power states

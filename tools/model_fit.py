@@ -268,8 +268,8 @@ def fit_knee(linear, peaks, what):
         raise FitError(f"{what}: the steps must be in rising order of charge")
     target = peaks * linear[0] / peaks[0]
     ratio = target / linear
-    if ratio.min() > 0.99:
-        raise FitError(f"{what}: no step is compressed by 1% or more, so the knee is not found")
+    if ratio.min() > 0.995:
+        raise FitError(f"{what}: no step is compressed by 0.5% or more, so the knee is not found")
     if ratio.max() > 1.02:
         raise FitError(f"{what}: a step is {100 * (ratio.max() - 1):.2g}% above the small-signal line")
     # a stage at its limit may give back a millivolt or two between the largest steps

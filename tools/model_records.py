@@ -28,9 +28,9 @@ def model_defaults():
 
 
 def caption(target, params):
-    names = ["DT_NS", "FB_MV_MEV", "TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_LIMIT_V",
-             "FB_KNEE_ORDER", "SENS_MV_MEV",
-             "TAU_D_NS", "TAU_INT_NS", "TAU_AMP_NS", "BASELINE_V", "OUT_LIMIT_V", "OUT_KNEE_ORDER", "OUT_MAX_V"]
+    names = ["DT_NS", "FB_MV_MEV", "TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_LIMIT_V", "FB_KNEE_ORDER",
+             "SENS_MV_MEV", "TAU_D_NS", "TAU_INT_NS", "TAU_AMP_NS", "BASELINE_V", "OUT_LIMIT_V",
+             "OUT_KNEE_ORDER", "OUT_MAX_V"]
     values = ", ".join(f"{name}={params[name]:g}" for name in names)
     return f"`make {target}`, model/syltra_model.sv with its tt defaults: {values}"
 
@@ -126,13 +126,13 @@ def train(args):
     with ThreadPoolExecutor(max_workers=2) as pool:
         outcomes = list(pool.map(one, jobs))
 
-    swing = params["FB_LIMIT_V"]
-    clip_margin = 1e-3
+    fb_limit = params["FB_LIMIT_V"]
+    limit_margin = 1e-3
     peaks, lowest = outcomes[0]
     lines = [f"# {caption('model-train', params)}",
              f"# {args.pulses} pulses of 100 MeV at {args.rate_hz / 1e3:g} kHz, 0 nA; peak above the "
-             "settled baseline, FB as its drop below baseline (clip at "
-             f"-{swing:.4f} V)",
+             "settled baseline, FB as its drop below baseline (knee limit "
+             f"-{fb_limit:.4f} V)",
              f"{'pulse':>5} {'peak_v':>10} {'peak_change_pct':>15} {'lowest_fb_v':>11}"]
     for index, (peak, fb) in enumerate(zip(peaks, lowest)):
         lines.append(f"{index:5d} {peak:10.6f} {100 * (peak / peaks[0] - 1):15.4f} {fb:11.6f}")
@@ -144,8 +144,8 @@ def train(args):
     for mev, (train_peaks, train_lowest) in zip(sweep, outcomes[1:]):
         change = 100 * (train_peaks.min() / train_peaks[0] - 1)
         reasons = []
-        if train_lowest.min() <= -swing + clip_margin:
-            reasons.append("FB clip")
+        if train_lowest.min() <= -fb_limit + limit_margin:
+            reasons.append("FB at limit")
         if change < -1.0:
             reasons.append("peak drop")
         if reasons and limit is None:
@@ -170,7 +170,7 @@ def train(args):
     top.set_ylabel("peak (V)")
     top.set_title(f"100 MeV at {args.rate_hz / 1e3:g} kHz on the model, `make model-train`", fontsize=9)
     bottom.plot(numbers, lowest, "o-", markersize=3, label="lowest FB")
-    bottom.axhline(-swing, color="grey", linestyle=":", label="FB clip")
+    bottom.axhline(-fb_limit, color="grey", linestyle=":", label="FB knee limit")
     bottom.set_xlabel("pulse")
     bottom.set_ylabel("FB from baseline (V)")
     bottom.legend(fontsize=8)
