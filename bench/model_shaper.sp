@@ -40,9 +40,10 @@ let fb = v(xdut.fb)
 wrdata transfer.dat out fb
 
 * LARGE STEPS
-* OUT's peak for each charge; the first charge sets the small-signal line
+* OUT's peak for each charge; the first charge sets the small-signal line. 50 MeV is left out
+* because the model bench compares the model with the transistors there.
 echo "charge_mev peak_v" > out_steps.dat
-foreach charge 50 80 100 110 120
+foreach charge 30 80 100 110 120
   alterparam qmev = $charge
   reset
   tran 2n 8u 0 5n

@@ -30,8 +30,8 @@ module syltra_model #(
     parameter real TAU_INT_NS    = 226.9,
     parameter real TAU_AMP_NS    = 227.0,
     parameter real BASELINE_V    = 0.6653,
-    parameter real OUT_LIMIT_V   = 3.156,     // int2's sink: OUT's swing tends to this
-    parameter real OUT_KNEE_ORDER = 4.662,    // sharpness of OUT's knee
+    parameter real OUT_LIMIT_V   = 3.076,     // int2's sink: OUT's swing tends to this
+    parameter real OUT_KNEE_ORDER = 4.89,     // sharpness of OUT's knee
     parameter real OUT_MAX_V     = 2.857,     // rail, from the 200 MeV run
     parameter real OUT_MIN_V     = 0.0,
 

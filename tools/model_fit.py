@@ -16,7 +16,6 @@ from measure import MeasureError, check_scale, read_table  # noqa: E402
 MEV_CHARGE = 44.26e-15      # C per MeV in silicon
 LEAKAGE_OP = 70e-9          # A, the leakage of the bench's DC point
 LINEAR_FB = {"FB_LIMIT_V": 100.0, "FB_KNEE_ORDER": 4.0}
-LINEAR_OUT = {"OUT_LIMIT_V": 100.0, "OUT_KNEE_ORDER": 4.0}
 
 
 class FitError(Exception):
