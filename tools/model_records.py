@@ -138,7 +138,7 @@ def train(args):
         lines.append(f"{index:5d} {peak:10.6f} {100 * (peak / peaks[0] - 1):15.4f} {fb:11.6f}")
 
     lines.append("")
-    lines.append(f"# charge per pulse: last pulse against the first, lowest FB over the train")
+    lines.append(f"# charge per pulse: lowest peak against the first, lowest FB over the train")
     lines.append(f"{'mev':>6} {'peak_change_pct':>15} {'lowest_fb_v':>11} {'limited_by':>10}")
     limit = None
     for mev, (train_peaks, train_lowest) in zip(sweep, outcomes[1:]):
