@@ -272,7 +272,7 @@ apart moves as below; the table is ``doc/records/train_transistors.txt``.
      - Lowest FB
    * - 50 MeV
      - 833.5 mV
-     - within 0.3%
+     - 0.0% (the first is the lowest)
      - 0.976 V
    * - 100 MeV
      - 1650.2 mV
@@ -280,18 +280,38 @@ apart moves as below; the table is ``doc/records/train_transistors.txt``.
      - 0.396 V
    * - 120 MeV
      - 1950.3 mV
-     - -1.5%
+     - -1.47%
      - 0.166 V
    * - 150 MeV
      - 2179 mV (OUT clips)
-     - -18%
+     - -18.3%
      - 0.042 V
 
 So at 20 kHz the channel keeps its peaks within 1% up to 100 MeV a pulse at tt, and the pile-up limit
 lies between 100 and 120 MeV, where FB falls below its 0.35 V floor. The model's train
 (``make model-train``, ``doc/records/model_train.txt``) is compared below.
 
-MODEL TRAIN COMPARISON
+The model, with its tt parameters and twenty charges a train, puts the limit between 100 and 110 MeV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge per pulse
+     - Lowest peak against the first, transistors
+     - The same, model
+   * - 50 MeV
+     - 0.0%
+     - -0.15%
+   * - 100 MeV
+     - -0.03%
+     - -0.45%
+   * - 120 MeV
+     - -1.47%
+     - -3.12%
+
+The model compresses a deep second pulse as a whole through FB's knee, which has no time
+dependence, while on transistors the charge that the CSA holds back reaches FB later. So the model
+reads the train low above 100 MeV and its pile-up limit is the conservative one.
 
 Not run, and not met
 --------------------
