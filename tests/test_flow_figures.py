@@ -8,26 +8,18 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import flow_figures  # noqa: E402
+from figures import assert_fails, call  # noqa: E402
 
 TIMING = CASES / "flow_timing.rpt"
 ROUTE = CASES / "flow_route.log"
 
 
 def run(capsys, timing, route, corners=("slow", "fast")):
-    code = flow_figures.main(["--timing", str(timing), "--route", str(route), "--corners", *corners])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return code, figures, captured.err
+    return call(capsys, flow_figures.main, ["--timing", timing, "--route", route, "--corners", *corners])
 
 
 def fails(capsys, timing, route, corners=("slow", "fast")):
-    code, figures, error = run(capsys, timing, route, corners)
-    assert code != 0
-    assert not figures
-    assert error.strip()
+    assert_fails(capsys, flow_figures.main, ["--timing", timing, "--route", route, "--corners", *corners])
 
 
 def write(tmp_path, name, text):

@@ -10,32 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+from figures import assert_fails, call, write_table as write  # noqa: E402
 
 TAU = 330e-9
 
 
-def write(path, header, *columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
-
-
 def run(capsys, *argv):
-    code = measure.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return code, figures, captured.err
+    return call(capsys, measure.main, argv)
 
 
 def fails(capsys, *argv):
-    code, figures, error = run(capsys, *argv)
-    assert code != 0
-    assert not figures
-    assert error.strip()
+    assert_fails(capsys, measure.main, argv)
 
 
 def shaper(t, start, peak):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+from figures import assert_fails, call, write_table as write  # noqa: E402
 
 MF = {"TAU_F_US": 25.0, "VOV_MF_V": 0.4, "SLEW_MF_V_US": 0.013}
 SHAPER = {"TAU_D_NS": 240.0, "TAU_INT_NS": 220.0, "TAU_AMP_NS": 60.0}
@@ -20,28 +21,12 @@ OUT_CHARGES = [50.0, 80.0, 100.0, 110.0, 120.0]
 OUT_KNEE = {"OUT_LIMIT_V": 3.0, "OUT_KNEE_ORDER": 5.0}
 
 
-def write(path, header, *columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
-
-
 def run(capsys, *argv):
-    code = model_fit.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return code, figures, captured.err
+    return call(capsys, model_fit.main, argv)
 
 
 def fails(capsys, *argv):
-    code, figures, error = run(capsys, *argv)
-    assert code != 0
-    assert not figures
-    assert error.strip()
+    assert_fails(capsys, model_fit.main, argv)
 
 
 def fb_record(mev, params, stop, sign=1.0):
