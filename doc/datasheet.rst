@@ -8,12 +8,13 @@ of 16.6 mV/MeV at OUT, peaking after about 700 ns. The analog channel runs from 
 kit's sg13_hv MOS devices, from -40 to 125 C. A sequencer in the 1.2 V domain powers the channel
 down on PD and wakes it in a fixed sequence, and raises READY once the channel has settled.
 
-```
- PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
-                     `-> READY
- IREF -> [bias] -> IB_*, VBL, VCM
- IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> [buffer] -> OUT
-```
+::
+
+    PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
+                        `-> READY
+    IREF -> [bias] -> IB_*, VBL, VCM
+    IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> [buffer] -> OUT
+
 
 The detector couples to the gate of the input device through a 120 pF capacitor, and a slow servo
 holds the CSA output FB at VBL (1.5 V). A long triode PMOS across the feedback capacitor gives the
@@ -316,4 +317,27 @@ reads the train low above 100 MeV and its pile-up limit is the conservative one.
 Not run, and not met
 --------------------
 
-FILLED FROM THE SIGN-OFF RUN
+The rows marked pending above are not met. Their best figures and the attempts behind them are in
+``signoff/pending`` and the failure notes:
+
+- Both ENC rows: the output buffer, the fold's bias filters and the shaper's resistors set the noise,
+  not the input device, which the flat ENC against detector capacitance shows. At slow_cold the noise
+  bench finds no operating point with WAKE open, so ENC at zero leakage has no figure there.
+- Linearity at fast_cold: with bcs resistors VCM sits at 1.37 V and int2's sink compresses at 100 MeV.
+- The 5 MeV wake-up peak at slow_hot.
+- Rows of our own: the references at READY (VCM is kicked by about 24 mV at the bias start), the supply
+  rejection at 400 kHz and 1 MHz, and the noise band below 1 Hz.
+
+Note also:
+
+- The wake-up baseline row compares OUT at READY with OUT 1 ms later. Against the settled channel
+  (the active operating point at the same corner) OUT at READY is about 12 mV off at tt and fast_cold,
+  because VCM relaxes over seconds after its kick, so that row reads met but would miss against the
+  settled baseline.
+- The FB rows at 70 nA run at tt only.
+- Not run: the crossing corners on the present design (the last crossing runs predate the reference
+  and wake-up changes), the comparison of the CSA's margin with its closed-loop peaking, a 100 MeV
+  charge at READY at the slow corners, a gate-level simulation of the sequencer, and the flow's own
+  DRC and LVS in CI. The transistor pulse train runs at tt only.
+- Every figure involving the CSA comes from the extracted core with the other blocks' schematics,
+  except the model rows, which compare the model with those transistors.

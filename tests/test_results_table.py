@@ -121,3 +121,10 @@ def test_missing_inputs_fail(tmp_path, monkeypatch):
     (tmp_path / "limits.toml").unlink()
     assert run(tmp_path, monkeypatch) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_pending_pattern(tmp_path, monkeypatch):
+    assert run(project(tmp_path, VALUES, pending="syltra:spec:wake_*  missed\n"), monkeypatch) == 0
+    text = (tmp_path / "out.rst").read_text()
+    assert cells(text, "wake_up_time")[-1] == "pending"
+    assert cells(text, "csa_phase_margin")[-1] == "met"

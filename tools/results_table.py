@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fnmatch
 import math
 import sys
 import tomllib
@@ -78,7 +79,7 @@ def read_values(path):
 
 
 def read_pending(path):
-    """Row names listed as syltra:spec:ROW in the pending list."""
+    """Row names or patterns (with *) listed as syltra:spec:ROW in the pending list."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no such pending list: {path}")
@@ -120,7 +121,7 @@ def cell_text(row, corner, found):
 
 
 def status_text(row, found, pending):
-    if row["name"] in pending:
+    if any(fnmatch.fnmatchcase(row["name"], pattern) for pattern in pending):
         return "pending"
     if row.get("stretch"):
         return "stretch"
