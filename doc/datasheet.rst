@@ -171,7 +171,19 @@ tt, extracted core).
 Results
 -------
 
-FILLED FROM THE SIGN-OFF RUN
+Every row of the sign-off at the four corners, from ``.ci/run`` on a clean clone of 4bfdc6b (19 min on
+8 cores). The transistor figures come from the other blocks' schematics with the extracted CSA core,
+the ``model`` row compares the model with those transistors, and the sequencer rows come from Icarus
+and the routed block. A range gives the least and greatest of several runs at that corner (detector
+capacitance, leakage or mismatch samples). The corners are tt (tt, 3.3 V, 27 C), slow_hot (ss, wcs
+passives, 3.0 V, 125 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_cold (ff, bcs, 3.6 V, -40 C).
+
+.. include:: results.rst
+
+The drawn CSA core alone (``signoff run signoff/csa_core.toml``, SIGNOFF PASS with DRC, LVS and
+extraction), its input noise through Cc at 500 kHz:
+
+.. include:: results_core.rst
 
 Sequencer
 ---------

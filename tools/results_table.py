@@ -4,12 +4,15 @@
 import argparse
 import csv
 import fnmatch
+import itertools
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+LAYOUT = "layout"   # a drawn cell's size, which no corner bears on
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -70,12 +73,50 @@ def read_values(path):
             if not math.isfinite(value):
                 raise TableError(f"{path}:{number}: value '{text}' is not finite")
             corner = where.split()[0] if where.split() else ""
-            if corner not in CORNERS:
+            if where.startswith("the bounding box of "):
+                corner = LAYOUT
+            elif corner not in CORNERS:
                 raise TableError(f"{path}:{number}: unknown corner in '{where}'")
             values.setdefault(name, {}).setdefault(corner, []).append((value, netlist))
     if not values:
         raise TableError(f"{path}: no figures")
     return values
+
+
+def folder_value(value):
+    return str(int(value)) if isinstance(value, int) else repr(float(value))
+
+
+def read_run_figures(runs, row):
+    """A row's figure at each corner from its bench's run folders, for a row that values.csv leaves out.
+
+    signoff lists no figure for a row of which one run gave none, so the other runs' figures are read
+    from the `name = number` lines that the bench itself printed (run.log, then post.log)."""
+    bench, _, figure = row["figure"].partition(".")
+    line = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$")
+    at = row.get("at", {})
+    names = sorted(at)
+    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    found = {}
+    for corner in row.get("corners", CORNERS):
+        for combination in itertools.product(*choices):
+            suffix = "".join(f"_{name}_{folder_value(value)}" for name, value in zip(names, combination))
+            folder = Path(runs) / bench / f"{corner}{suffix}"
+            value = None
+            for log in ("run.log", "post.log"):
+                path = folder / log
+                if not path.is_file():
+                    continue
+                for text in path.read_text(errors="replace").splitlines():
+                    match = line.match(text)
+                    if match:
+                        try:
+                            value = float(match.group(1))
+                        except ValueError:
+                            raise TableError(f"{path}: {figure} is '{match.group(1)}'") from None
+            if value is not None and math.isfinite(value):
+                found.setdefault(corner, []).append((value, "run"))
+    return found
 
 
 def read_pending(path):
@@ -94,7 +135,7 @@ def read_pending(path):
 # FORMAT
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def limit_text(row):
@@ -110,14 +151,17 @@ def limit_text(row):
 
 
 def cell_text(row, corner, found):
+    if corner == CORNERS[0] and LAYOUT in found:
+        corner = LAYOUT
     if corner not in found:
-        if row.get("corners") and corner not in row["corners"]:
+        if (row.get("corners") and corner not in row["corners"]) or LAYOUT in found:
             return ""
         return "no value"
     figures = [value for value, _ in found[corner]]
+    mark = " *" if any(source == "run" for _, source in found[corner]) else ""
     if len(figures) == 1:
-        return number(figures[0])
-    return f"{number(min(figures))} to {number(max(figures))}"
+        return number(figures[0]) + mark
+    return f"{number(min(figures))} to {number(max(figures))}{mark}"
 
 
 def status_text(row, found, pending):
@@ -130,21 +174,27 @@ def status_text(row, found, pending):
     return "met"
 
 
-def table(rows, values, pending):
+def table(rows, values, pending, runs=None):
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:
         raise TableError(f"figures for rows that the configuration does not have: {', '.join(unknown)}")
+    if runs is not None:
+        for row in rows:
+            if row["name"] not in values and "figure" in row:
+                values[row["name"]] = read_run_figures(runs, row)
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    lines += ["     - Netlist", "     - Status"]
+    lines += ["     - Bench", "     - Status"]
     for row in rows:
         found = values.get(row["name"], {})
-        netlists = sorted({netlist for figures in found.values() for _, netlist in figures})
         lines.append(f"   * - ``{row['name']}``")
         lines.append(f"     - {limit_text(row)}")
-        lines += [f"     - {cell_text(row, corner, found)}" for corner in CORNERS]
-        lines.append(f"     - {', '.join(netlists)}")
+        lines += [f"     - {cell_text(row, corner, found)}".rstrip() for corner in CORNERS]
+        lines.append(f"     - {row.get('figure', '').split('.')[0]}")
         lines.append(f"     - {status_text(row, found, pending)}")
+    if any(source == "run" for found in values.values() for figures in found.values() for _, source in figures):
+        lines += ["", "Figures marked * are the bench's own output in its run folder, because signoff lists no "
+                  "figure for a row of which one run gave none."]
     return "\n".join(lines) + "\n"
 
 
@@ -156,10 +206,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/syltra.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", required=True, help="the run that made the figures, for the caption")
+    parser.add_argument("--runs", help="spec/ of the same run, for rows that values.csv leaves out")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        text = table(read_rows(args.config), read_values(args.values), read_pending(args.pending))
+        text = table(read_rows(args.config), read_values(args.values), read_pending(args.pending), args.runs)
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -114,8 +114,8 @@ takes about 2 minutes a corner.
 
 ## Results
 
-Figures are from `signoff run signoff/syltra.toml` at tt (3.3 V, 27 C) and at the worst of the four
-corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs,
+Figures are from `signoff run signoff/syltra.toml` in `.ci/run` on a clean clone of 4bfdc6b, at tt
+(3.3 V, 27 C) and at the worst of the four corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs,
 3.6 V, -40 C). Every bench simulates the extracted CSA core and the other blocks' schematics. Rows
 not met at every corner are listed in `signoff/pending` with their worst figure.
 
@@ -136,6 +136,11 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 | CSA phase margin in reset | at least 55 deg | 70.6 | 69.7 at slow_hot | stability | met |
 | Servo phase margin, WAKE open | at least 55 deg | 90.2 | 90.1 at slow_cold | stability | met |
 | int1, int2, buffer phase margins | at least 55 deg | 77.3, 88.7, 117 | 75.5 and 87.6 at slow_hot, 113.5 at fast_cold | stability | met |
+| Model against transistors, 50 MeV peak | at most 3% | 0.92 | 2.16 at slow_cold | model | met |
+| Sequencer testbench, failed checks | 0 | 0 | (one run) | sequencer | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | (one run) | sequencer | met |
+| Sequencer slack, slow and fast, 5% derate | at least 0 ns | setup 59.22, hold 0.146 | (one run) | flow | met |
+| Sequencer routing violations | 0 | 0 | (one run) | flow | met |
 | Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
 | Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
 | CSA core area (stretch) | reported | 154,140 um² | | lvs | reported |
