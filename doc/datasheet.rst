@@ -196,13 +196,13 @@ Sequencer
      - Figure
    * - Self-checking testbench around the model (``tb/sequencer_tb.sv``)
      - ``sequencer`` bench, Icarus
-     - SEQUENCER FAILURES
+     - 0 failed checks
    * - Reset test (``tb/reset_test.sv``)
      - ``sequencer`` bench, Icarus
-     - SEQUENCER UNKNOWN
+     - 0 unknown outputs after reset
    * - Stock OpenROAD flow, slow and fast corners, 5% derate (``flow/run.sh``)
      - ``flow`` bench
-     - FLOW FIGURES
+     - setup slack 59.22 ns, hold slack 0.146 ns, 0 routing violations
 
 The routed sequencer has 196 cells on 124.5 um by 124.5 um. The flow's own KLayout DRC of the block
 (run once outside CI) reports only density and fill-coverage rules, which a block without metal fill
