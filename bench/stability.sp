@@ -45,6 +45,7 @@ Xcore_csa vdda 0 in_csa d_csa tp_csa vgf_csa srv_csa vgrep_csa rst_csa rstb_csa 
 Xamp_csa vdda 0 d_csa aout_csa tp_csa srv_csa vgf_csa vgrep_csa vbl ibcsa_csa ibka_csa en enb wake_csa wakeb_csa csa_amp
 VP_CSA tp_csa aout_csa dc 0 ac {tv}
 IP_CSA 0 tp_csa dc 0 ac {ti}
+IIN_CSA 0 in_csa dc 0 ac 0
 Xcr_csa 0 tp_csa x_csa vgf_csa cr_pz
 XR1_csa x_csa r1_csa 0 rppd w=2u l=13.54u b=0
 XR2_csa r1_csa vcm1 0 rppd w=2u l=13.54u b=0
@@ -243,5 +244,15 @@ foreach loop $loops
   let im = imag(gain)
   wrdata loop_{$loop}.dat re im
 end
+
+* CSA CLOSED LOOP
+* A current into IN with the CSA's injections off gives its transimpedance, whose peaking is checked
+* against the margin that Tian's method finds for the same loop.
+alter vp_csa acmag=0
+alter ip_csa acmag=0
+alter iin_csa acmag=1
+ac dec 20 1k 1g
+let mag = mag(v(tp_csa))
+wrdata closed_csa.dat mag
 .endc
 .end

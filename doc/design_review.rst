@@ -80,7 +80,11 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Breaking the CSA loop by voltage injection overstates the loop gain fifteen times.
      - False pass.
      - Tian's method at the AOUT to FB break.
-     - stability bench. The comparison with closed-loop peaking and step overshoot is not run yet.
+     - stability bench, ``csa_phase_margin`` and our own row ``csa_closed_loop_peaking`` (at most
+       1 dB, the peaking of a second-order loop at 55 degrees), which drives the closed CSA with a
+       current at IN and takes the peaking of its transimpedance above 300 kHz. At tt Tian's method
+       gives 73 and 78 degrees at 0 and 32 pF, and the closed loop shows no peaking (0.00 dB at both);
+       the other corners are in the datasheet's results.
    * - C1
      - After a cold start at 70 nA READY rises while FB still falls toward its limit, because IN has
        not settled through Mf.

@@ -118,6 +118,46 @@ def test_pm_failures(tmp_path, capsys):
     fails(capsys, "pm", garbled)
 
 
+# CLOSED-LOOP PEAKING
+
+FREQUENCIES = np.logspace(3, 9, 601)
+
+
+def transimpedance(damping, natural_hz=30e6, cf=4.4e-12):
+    """An integrator on Cf behind a second-order loop, |Z| at each frequency."""
+    s = 2j * np.pi * FREQUENCIES
+    w0 = 2 * np.pi * natural_hz
+    return np.abs(1 / (s * cf) / (1 + 2 * damping * s / w0 + (s / w0) ** 2))
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5])
+def test_peaking(tmp_path, capsys, damping):
+    path = write(tmp_path / "closed.dat", ["frequency", "mag"], FREQUENCIES, transimpedance(damping))
+    code, figures, _ = run(capsys, "peaking", path, "--reference-hz", 3e5)
+    assert code == 0
+    peak = 1 / (2 * damping * math.sqrt(1 - damping ** 2))
+    assert figures["peaking_db"] == pytest.approx(20 * math.log10(peak), abs=0.02)
+    assert figures["peak_hz"] == pytest.approx(30e6 * math.sqrt(1 - 2 * damping ** 2), rel=0.03)
+
+
+def test_peaking_of_a_damped_loop(tmp_path, capsys):
+    path = write(tmp_path / "closed.dat", ["frequency", "mag"], FREQUENCIES, transimpedance(1.0))
+    code, figures, _ = run(capsys, "peaking", path, "--reference-hz", 3e5)
+    assert code == 0
+    assert abs(figures["peaking_db"]) < 0.01
+
+
+def test_peaking_failures(tmp_path, capsys):
+    fails(capsys, "peaking", tmp_path / "absent.dat", "--reference-hz", 3e5)
+    path = write(tmp_path / "closed.dat", ["frequency", "mag"], FREQUENCIES, transimpedance(0.5))
+    fails(capsys, "peaking", path, "--reference-hz", 10)
+    fails(capsys, "peaking", path, "--reference-hz", 2e9)
+    flat = write(tmp_path / "zero.dat", ["frequency", "mag"], FREQUENCIES, 0 * FREQUENCIES)
+    fails(capsys, "peaking", flat, "--reference-hz", 3e5)
+    (tmp_path / "garbled.dat").write_text("frequency mag\n1e3 high\n")
+    fails(capsys, "peaking", tmp_path / "garbled.dat", "--reference-hz", 3e5)
+
+
 # ENC
 
 def test_enc(capsys):

@@ -157,6 +157,24 @@ def measure_pm(args):
     return {"pm_deg": margin, "ugf_hz": ugf}
 
 
+def measure_peaking(args):
+    table = read_table(args.file, ["frequency", "mag"])
+    frequency, magnitude = table["frequency"], table["mag"]
+    check_scale(frequency, args.file, "frequency")
+    if np.any(frequency <= 0) or np.any(magnitude <= 0):
+        raise MeasureError(f"{args.file}: frequencies and magnitudes must be positive")
+    if not frequency[0] <= args.reference_hz < frequency[-1]:
+        raise MeasureError(f"{args.file}: {args.reference_hz:g} Hz is outside the sweep")
+
+    # A charge amplifier's transimpedance falls as 1/f in its band, so |Z| f is flat there
+    flat = magnitude * frequency
+    reference = np.interp(np.log10(args.reference_hz), np.log10(frequency), flat)
+    above = frequency >= args.reference_hz
+    index = np.argmax(flat[above])
+    return {"peaking_db": 20 * np.log10(flat[above][index] / reference),
+            "peak_hz": frequency[above][index]}
+
+
 def measure_enc(args):
     try:
         noise, per_electron = float(args.noise_v), float(args.peak_v_per_e)
@@ -336,6 +354,16 @@ def parser():
                           "the smallest margin, and ugf_hz at that crossing.", epilog=DATA_HELP)
     pm.add_argument("file")
     pm.set_defaults(run=measure_pm)
+
+    peaking = kinds.add_parser("peaking", parents=[common], help="peaking of a closed-loop transimpedance",
+                               description="Header `frequency mag`, |V/I| of a charge amplifier's "
+                               "output for a current at its input. Prints peaking_db, the highest "
+                               "|Z| f at or above the reference frequency against its value there, "
+                               "and peak_hz, where it lies.", epilog=DATA_HELP)
+    peaking.add_argument("file")
+    peaking.add_argument("--reference-hz", type=float, required=True,
+                         help="a frequency in the integrating band, above the reset pole")
+    peaking.set_defaults(run=measure_peaking)
 
     enc = kinds.add_parser("enc", parents=[common], help="equivalent noise charge",
                            description="Prints enc_e = output noise / output peak per electron.")
