@@ -347,9 +347,9 @@ Note also:
   because VCM relaxes over seconds after its kick, so that row reads met but would miss against the
   settled baseline.
 - The FB rows at 70 nA run at tt only.
-- Not run: the crossing corners on the present design (the last crossing runs predate the reference
-  and wake-up changes), the comparison of the CSA's margin with its closed-loop peaking, a 100 MeV
-  charge at READY at the slow corners, a gate-level simulation of the sequencer, and the flow's own
-  DRC and LVS in CI. The transistor pulse train runs at tt only.
+- Not run: a 100 MeV charge at READY at the slow corners, a gate-level simulation of the sequencer,
+  and the flow's own DRC and LVS in CI. The transistor pulse train runs at tt only. The crossing
+  corners (``doc/crossings.rst``) ran once outside CI; there the noise bench finds no operating point
+  at ss with bcs passives and 70 nA.
 - Every figure involving the CSA comes from the extracted core with the other blocks' schematics,
   except the model rows, which compare the model with those transistors.

@@ -155,12 +155,14 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 | FB recovery after 100 MeV (own, R8) | at most 250 us | 117 | 148 at slow_hot | csa_step | met |
 | VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0013, 0.033, 0.062 | 0.032, 0.082, 0.099 at slow_hot, no operating point at slow_cold | psrr | pending |
 | Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | 17.7 at slow_hot, no operating point at slow_cold | noise | pending |
+| CSA closed-loop peaking, 0 and 32 pF (own, R9) | at most 1 dB | 0.00 | | stability | met |
 
 The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
 extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
-The crossing runs in `doc/crossings.rst` were made before the changes to the references, int2, the
-power-down of the op-amps, the wake-up sequence and the gate pseudo-resistor's well, and have not been
-repeated. The model, the sequencer's own benches and its flow are not built yet.
+The crossing runs in `doc/crossings.rst` (ss with bcs passives, ff with wcs, ff at 125 C and 3.0 V) keep
+every loop at 65 degrees or more and the sensitivity within 15.4 to 18.3 mV/MeV; ENC misses there as
+at the main corners; there, too, the noise bench finds no operating point at ss with bcs passives and
+70 nA.
 
 ![Wake-up after 2 ms of power-down at tt](doc/channel_tt.png)
 
