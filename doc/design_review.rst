@@ -169,8 +169,8 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
 
 The change of the chain's structure (the gain partition, the lifted int2, the unity buffer and the
 single reference) was reviewed by a reviewer who had no part in it and had the specification, the
-plan and the change. The findings are below, each with its run on the schematic; D3 and D6 are
-fixed, the rest are open.
+plan and the change. The findings are below, each with its run on the schematic; D3, D5 and D6
+are fixed, the rest are open.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +213,10 @@ fixed, the rest are open.
      - The stability bench finds no operating point at fast_cold in its plain run (singular matrix at a
        class AB sink gate in the int2 and half-bias int1 loads).
      - Fails the op-amp margin rows there.
-     - Open.
-     - stability bench at fast_cold.
+     - The second injection of Tian's method moves by alter from the first operating point, so every
+       corner converges without the transient fallback.
+     - stability bench at fast_cold: every loop and half-bias row has its figure there (datasheet
+       results).
    * - D6
      - The buffer resistors were 3 kOhm a side, not the 6 kOhm named, so the stability bench checked
        the buffer at half its real load.
