@@ -171,7 +171,7 @@ tt, extracted core).
 Results
 -------
 
-Every row of the sign-off at the four corners, from ``.ci/run`` on a clean clone of 4bfdc6b (19 min on
+Every row of the sign-off at the four corners, from ``.ci/run`` on a clean clone of 6df5a7f (20 min on
 8 cores). The transistor figures come from the other blocks' schematics with the extracted CSA core,
 the ``model`` row compares the model with those transistors, and the sequencer rows come from Icarus
 and the routed block. A range gives the least and greatest of several runs at that corner (detector

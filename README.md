@@ -114,7 +114,7 @@ takes about 2 minutes a corner.
 
 ## Results
 
-Figures are from `signoff run signoff/syltra.toml` in `.ci/run` on a clean clone of 4bfdc6b, at tt
+Figures are from `signoff run signoff/syltra.toml` in `.ci/run` on a clean clone of 6df5a7f, at tt
 (3.3 V, 27 C) and at the worst of the four corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs,
 3.6 V, -40 C). Every bench simulates the extracted CSA core and the other blocks' schematics. Rows
 not met at every corner are listed in `signoff/pending` with their worst figure.
@@ -155,7 +155,7 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 | FB recovery after 100 MeV (own, R8) | at most 250 us | 117 | 148 at slow_hot | csa_step | met |
 | VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0013, 0.033, 0.062 | 0.032, 0.082, 0.099 at slow_hot, no operating point at slow_cold | psrr | pending |
 | Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | 17.7 at slow_hot, no operating point at slow_cold | noise | pending |
-| CSA closed-loop peaking, 0 and 32 pF (own, R9) | at most 1 dB | 0.00 | | stability | met |
+| CSA closed-loop peaking, 0 and 32 pF (own, R9) | at most 1 dB | 0.00 | 0.002 at slow_hot | stability | met |
 
 The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
 extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
