@@ -53,6 +53,10 @@ def compress(swing, limit, order):
 # MODEL TWIN
 # The same discrete steps as model/syltra_model.sv, so that a fit here is the model's fit.
 
+def follow(level, lagging, slew):
+    """VGF's reference: it follows a fall of FB at most by slew a step, and a rise at once."""
+    return max(level, lagging - slew) if level < lagging else level
+
 class Params(dict):
     """Model parameters by their SystemVerilog names."""
 
@@ -69,10 +73,7 @@ def csa_step(state, current, params, dt):
     e = vov + state["y_ideal"] - state["g"]
     state["u"] += dt * (current - mf_current(state["u"], e, r0, vov)) / cf
     state["y_ideal"] = -state["u"] + state["u_ref"]
-    if state["y_ideal"] < state["g"]:
-        state["g"] = max(state["y_ideal"], state["g"] - params["SLEW_MF_V_US"] * 1e6 * dt)
-    else:
-        state["g"] = state["y_ideal"]
+    state["g"] = follow(state["y_ideal"], state["g"], params["SLEW_MF_V_US"] * 1e6 * dt)
     state["e"] = vov + state["y_ideal"] - state["g"]
     rise = 1.0 - math.exp(-dt / (params["TAU_RISE_NS"] * 1e-9))
     state["y_rise"] += (state["y_ideal"] - state["y_rise"]) * rise
@@ -214,7 +215,7 @@ def simulate_shaper(params, time, fb_deviation, dt):
     low = 0.0
     slew = params["SLEW_MF_V_US"] * 1e6 * dt
     for index, level in enumerate(drive):
-        low = max(level, low - slew) if level < low else level
+        low = follow(level, low, slew)
         gate[index] += level - low
     state = shaper_state()
     output = np.empty_like(grid)
@@ -244,10 +245,10 @@ def fit_shaper(time, fb_deviation, out_deviation, mf_params, dt):
     # The gain is set on the peak, which the model is judged on, rather than on the whole shape
     fitted = {"TAU_D_NS": tau_d, "TAU_INT_NS": tau_int, "TAU_AMP_NS": tau_amp}
     shaped = simulate_shaper(Params(mf_params, **fitted), time, fb_deviation, dt)
-    top = int(np.argmax(np.abs(out_deviation)))
-    if shaped[int(np.argmax(np.abs(shaped)))] == 0:
+    shaped_peak = shaped[int(np.argmax(np.abs(shaped)))]
+    if shaped_peak == 0:
         raise FitError("the fitted shaper gives no pulse")
-    gain = out_deviation[top] / shaped[int(np.argmax(np.abs(shaped)))]
+    gain = out_deviation[int(np.argmax(np.abs(out_deviation)))] / shaped_peak
     return fitted, gain, rms
 
 
@@ -288,18 +289,19 @@ def fit_knee(linear, peaks, what):
     return limit, order, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
+def charge_steps(params, mev, dt, stop):
+    """The CSA twin through a 10 ns charge of mev, its state after each step up to stop."""
+    csa = csa_state()
+    current = mev * MEV_CHARGE / 10e-9
+    for index in range(int(round(stop / dt))):
+        csa_step(csa, current if index * dt < 10e-9 else 0.0, params, dt)
+        yield csa
+
+
 def csa_swings(params, charges, dt=2e-9, stop=2e-6):
     """The twin's deepest FB drop below its baseline for each charge, in V."""
-    swings = []
-    for mev in charges:
-        csa = csa_state()
-        current = mev * MEV_CHARGE / 10e-9
-        deepest = 0.0
-        for index in range(int(round(stop / dt))):
-            csa_step(csa, current if index * dt < 10e-9 else 0.0, params, dt)
-            deepest = max(deepest, -csa["y"])
-        swings.append(deepest)
-    return np.array(swings)
+    return np.array([max(0.0, max(-csa["y"] for csa in charge_steps(params, mev, dt, stop)))
+                     for mev in charges])
 
 
 def out_swings(params, charges, dt, stop=4e-6):
@@ -307,14 +309,10 @@ def out_swings(params, charges, dt, stop=4e-6):
     gain = shaper_gain(params, dt)
     swings = []
     for mev in charges:
-        csa = csa_state()
         shaper = shaper_state()
-        current = mev * MEV_CHARGE / 10e-9
-        top = 0.0
-        for index in range(int(round(stop / dt))):
-            csa_step(csa, current if index * dt < 10e-9 else 0.0, params, dt)
-            top = max(top, gain * shaper_step(shaper, params, dt, csa["y"], csa["e"]))
-        swings.append(top)
+        top = max(gain * shaper_step(shaper, params, dt, csa["y"], csa["e"])
+                  for csa in charge_steps(params, mev, dt, stop))
+        swings.append(max(0.0, top))
     return np.array(swings)
 
 

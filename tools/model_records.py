@@ -68,8 +68,7 @@ def linearity(args):
         measure_input = ["charge_mev peak_v"] + [f"{q:.6g} {p:.9g}" for q, p in zip(charges, peaks)]
         table.write_text("\n".join(measure_input) + "\n")
         figures = measure.measure_inl(argparse.Namespace(file=table))
-        slope, offset = np.polyfit(charges, peaks, 1)
-        residual = 100 * (peaks - (offset + slope * charges)) / (slope * charges.max())
+        residual, _ = measure.line_residuals(charges, peaks, table)
         results[leakage] = (peaks, residual, figures)
 
     lines = [f"# {caption('model-linearity', params)}",
