@@ -44,7 +44,7 @@ replicas hold VGF and the M1 gate.
 The CSA core (`layout/csa_core.tcl`) is drawn from the kit's Magic generators: M1 in eight
 interdigitated groups of 120 fingers in one column, each in its own ptap ring, Cf beside M1's gate
 end and Cc next to it, the switches in a row above, and a ptap guard ring around the core. Its area
-is 154,140 um². Every bench simulates the extracted core, whose fingers are merged back into the
+is 154,136 um² (lvs bounding box, the CI run below). Every bench simulates the extracted core, whose fingers are merged back into the
 eight drawn groups (`layout/merge_fingers.py`), because 960 one-finger devices stall ngspice's
 operating point.
 
@@ -83,7 +83,7 @@ RST_N low resets the sequencer and sets a cold-start flag. PD high or RST_N low 
 once; WAKE stays closed through power-down. On release the bias is enabled for 10 us, then either a cold
 start (reset closed for 20 us, WAKE held for 5 ms while IN settles through Mf) or a warm start (WAKE for
 3 us) follows, then the shaper reset is released and READY rises 5 us later. A warm wake-up takes
-18.4 us from PD release to READY. The bias phase is that long because the fold cascode gate's filter
+18.4 us from PD release to READY (channel bench, every corner, extracted core). The bias phase is that long because the fold cascode gate's filter
 must settle before WAKE opens.
 
 `tb/sequencer_tb.sv` checks the sequencer inside the model: every state and its count, PD and RST_N
@@ -143,7 +143,7 @@ not met at every corner are listed in `signoff/pending` with their worst figure.
 | Sequencer routing violations | 0 | 0 | (one run) | flow | met |
 | Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
 | Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
-| CSA core area (stretch) | reported | 154,140 um² | | lvs | reported |
+| CSA core area (stretch) | reported | 154,136 um² | | lvs | reported |
 | CSA rise, 5 MeV (stretch) | at most 20 ns | 19.8 | 23.0 at slow_hot | csa_step | not met |
 | FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | 0.6 and 5.4 | -8.0 at slow_cold, 9.1 at fast_cold | channel | met |
 | The same at 70 nA (own, R12) | within 10 mV | 1.8 and 9.0 | (tt only) | channel | met |
@@ -185,7 +185,7 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer, runs the whole-circuit bench at tt and writes `build/channel_out.png` |
+| `make sim` | builds the sequencer and the extracted core, runs the whole-circuit bench at tt, prints its rows (missed ones too) and writes `build/channel_out.png` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the CSA core into `build/layout/` and writes its merged extraction |
 | `make -j3 crossings` | each block's shortest bench at the crossing corners, into `build/crossings/results.txt` |
