@@ -12,6 +12,7 @@ include mk/records.mk
 include mk/tb.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/noise.mk
 
 # CHANNEL AT TT
 sim: rtl layout

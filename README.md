@@ -197,6 +197,7 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 | `make train` | the 20 kHz train on transistors at tt, 50 to 150 MeV, into `doc/records/` |
 | `make linearity-plot` | the linearity bench at the four corners, plotted into `doc/linearity_corners.png` |
 | `make enc-cdet` | ENC against detector capacitance at tt, into `doc/records/` and `doc/enc_cdet.png` |
+| `make noise-split` | the output noise by source at tt, one group of `bench/noise_groups.toml` switched off at a time, into `doc/noise.rst` |
 | `make enc` | prints the ENC sizing table of M1 |
 | `make char` | reruns the sg13_hv_nmos characterisation and rewrites `tools/hv_nmos.json` |
 
@@ -209,3 +210,4 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 - `doc/design_review.rst`: the cases found in the plan and where each is covered.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the crossing runs.
+- `doc/noise.rst`: the output noise by source at tt, from `make noise-split`.
