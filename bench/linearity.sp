@@ -32,13 +32,14 @@ Cload out 0 20p
 set num_threads=1
 save v(out)
 echo "charge_mev peak_v" > linearity.dat
+* OUT falls from its baseline, so the peak is the baseline less the minimum
 foreach charge 2 5 10 20 35 50 75 100
   alterparam qmev = $charge
   reset
   tran 2n 9u
   meas tran base find v(out) at=5.95u
-  meas tran top max v(out) from=6u to=9u
-  let peak = top - base
+  meas tran top min v(out) from=6u to=9u
+  let peak = base - top
   echo "$charge $&peak" >> linearity.dat
 end
 .endc

@@ -11,11 +11,12 @@
 .include ../spice/channel.spice
 
 * CONTROLS
-* active, WAKE open and the shaper running, so the operating point is the one that amplifies
+* active with WAKE open and the shaper running; WAKE and the shaper reset start closed for the first
+* operating point only
 Ven en_a 0 {vddd}
 Vrst rst_a 0 0
-Vwake wake_a 0 0
-Vsh sh_a 0 0
+Vwake wake_a 0 {vddd}
+Vsh sh_a 0 {vddd}
 Xben en_in en_a vddd 0 sg13g2_buf_1
 Xbrst rst_in rst_a vddd 0 sg13g2_buf_1
 Xbwake wake_in wake_a vddd 0 sg13g2_buf_1
@@ -30,10 +31,15 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-* The operating point with the gate and VCM on their pseudo-resistors converges at the default reltol
-* only, and with many more Newton steps than the default. A gmin factor of 3 solves tt, slow_hot and
-* fast_cold; 2 and 1.5 each lose other corners (see the pending list).
-option reltol=1e-3 itl1=5000 gminfactor=3
+* OPERATING POINT
+* With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
+* default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
+* shaper reset closed, where every node is well posed, and each later analysis starts from it with a
+* tighter abstol.
+op
+option reltol=1e-3 abstol=1e-14 itl1=5000
+alter vwake dc=0
+alter vsh dc=0
 * the sparse solver, because KLU breaks .noise
 noise v(out) Iq dec 20 1 1g
 setplot noise2
@@ -48,9 +54,9 @@ print out_noise_low_v
 echo "$&out_noise_low_v" >> enc.txt
 tran 2n 4u
 meas tran base find v(out) at=0.95u
-meas tran top max v(out) from=1u to=4u
-* 5 MeV is 1.381e6 electrons
-let peak_per_electron = (top - base) / 1.381e6
+* OUT falls from its baseline; 5 MeV is 1.381e6 electrons
+meas tran top min v(out) from=1u to=4u
+let peak_per_electron = (base - top) / 1.381e6
 print peak_per_electron
 echo "$&peak_per_electron" >> enc.txt
 

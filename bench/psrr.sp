@@ -10,11 +10,12 @@
 .include ../spice/channel.spice
 
 * CONTROLS
-* active, WAKE open and the shaper running, as in the noise bench
+* active with WAKE open and the shaper running; WAKE and the shaper reset start closed for the first
+* operating point only
 Ven en_a 0 {vddd}
 Vrst rst_a 0 0
-Vwake wake_a 0 0
-Vsh sh_a 0 0
+Vwake wake_a 0 {vddd}
+Vsh sh_a 0 {vddd}
 Xben en_in en_a vddd 0 sg13g2_buf_1
 Xbrst rst_in rst_a vddd 0 sg13g2_buf_1
 Xbwake wake_in wake_a vddd 0 sg13g2_buf_1
@@ -25,10 +26,15 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-* The operating point with the gate and VCM on their pseudo-resistors converges at the default reltol
-* only, and with many more Newton steps than the default. A gmin factor of 3 solves tt, slow_hot and
-* fast_cold; 2 and 1.5 each lose other corners (see the pending list).
-option reltol=1e-3 itl1=5000 gminfactor=3
+* OPERATING POINT
+* With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
+* default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
+* shaper reset closed, where every node is well posed, and each later analysis starts from it with a
+* tighter abstol.
+op
+option reltol=1e-3 abstol=1e-14 itl1=5000
+alter vwake dc=0
+alter vsh dc=0
 * 1 V of ripple on VDDA alone; VDDD, IREF and the detector bias stay quiet
 alter vdda acmag=1
 ac dec 40 10k 10meg

@@ -1,11 +1,28 @@
-.subckt bias VDDA VSSA IREF EN ENB WAKE WAKEB IB_CSA IB_KA IB_INT1 IB_INT2 IB_BUF VBL VCM
+.subckt bias VDDA VSSA IREF EN ENB WAKE WAKEB IB_CSA IB_KA IB_INT1 IB_INT2 VBL VCM
 
 * REFERENCE DIODE
 XMN0 IREF IREF VSSA VSSA sg13_hv_nmos w=48u l=4u ng=20    ; 10 uA at about 0.7 V, 20 fingers of the mirror unit
 XCWIREF IREF VSSA cparasitic c=20f
 
 * KEEP-ALIVE BRANCH
-XMNK gate_keep IREF VSSA VSSA sg13_hv_nmos w=2.4u l=4u    ; one unit, 0.5 uA
+* 0.5 uA from four parallel stacks of four units, the unit ratio at sixteen times the area, because
+* this current alone sets VCM and its flicker reached OUT below 10 Hz
+XMNK1a gate_keep IREF keep1a VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK1b keep1a IREF keep1b VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK1c keep1b IREF keep1c VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK1d keep1c IREF VSSA VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK2a gate_keep IREF keep2a VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK2b keep2a IREF keep2b VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK2c keep2b IREF keep2c VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK2d keep2c IREF VSSA VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK3a gate_keep IREF keep3a VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK3b keep3a IREF keep3b VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK3c keep3b IREF keep3c VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK3d keep3c IREF VSSA VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK4a gate_keep IREF keep4a VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK4b keep4a IREF keep4b VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK4c keep4b IREF keep4c VSSA sg13_hv_nmos w=2.48u l=4u
+XMNK4d keep4c IREF VSSA VSSA sg13_hv_nmos w=2.48u l=4u
 XMPK gate_keep gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u
 XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=40u l=20u ng=2    ; 1 uA
 XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the string
@@ -19,8 +36,7 @@ XMPE gate_active EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u    ; parks the mirror gat
 XMPA gate_active gate_active VDDA VDDA sg13_hv_pmos w=16.6u l=4u ng=2    ; 10 uA, two 5 uA units widened 4 % for the outputs at higher drain voltage
 XMPCSA IB_CSA gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
 XMPINT1 IB_INT1 gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
-XMPINT2 IB_INT2 gate_active VDDA VDDA sg13_hv_pmos w=8u l=4u
-XMPBUF IB_BUF gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
+XMPINT2 IB_INT2 gate_active VDDA VDDA sg13_hv_pmos w=12u l=4u    ; 7.5 uA, int2 sinks the output pole on a 100 MeV pulse
 XCWACTIVE gate_active VSSA cparasitic c=20f
 
 * VCM STRING
@@ -95,7 +111,7 @@ XCWbltop bl_top VSSA cparasitic c=20f
 XMQlow tap_low gate_plow gate_plow tap_low sg13_hv_pmos w=20u l=0.4u
 XMQlows gate_plow IREF VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
-* one node for int1, int2 and the buffer; 80 pF puts its kT/C and the string's flicker below 0.07 Hz
+* one node for int1 and int2; 80 pF puts its kT/C and the string's flicker below 0.07 Hz
 XMRcm VCM gate_plow tap_low tap_low sg13_hv_pmos w=0.5u l=14u
 XMWcmP tap_low WAKEB VCM tap_low sg13_hv_pmos w=4u l=0.4u
 XCcm1 VCM VSSA cap_cmim w=115u l=115u

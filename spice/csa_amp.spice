@@ -22,27 +22,35 @@ XMbc3 VCN VCN VSSA VSSA sg13_hv_nmos w=1.25u l=2u
 XMbc4 VCN VBPD VDDA VDDA sg13_hv_pmos w=10u l=1u
 
 * BIAS FILTERS
-* The reference chain's noise, mirrored up to 1.65 mA and 0.25 mA, was most of the in-band noise at
-* OUT, so the fold source, its cascode and the sink gates sit behind 500 kOhm and 10 pF (32 kHz).
-* WAKE bypasses them, because the 5 us time constant is longer than the wake-up allows.
-* drawn over an n-well on VDDA, so their capacitance to the well does not divide VBP against ground
-XRfp1 VBPD RFP1 VDDA rppd w=0.5u l=480u b=0
-XRfp2 RFP1 VBP VDDA rppd w=0.5u l=480u b=0
+* M1's drain current takes the fold cascode's gate noise almost whole, and the fold source and sink
+* gates with their own gm, so each gate sits behind 14 MOhm of rhigh and 13 pF (below 1 kHz). WAKE
+* bypasses the resistors, so the generators refill the capacitors within the bias phase.
+* fold source gate, resistors over an n-well on VDDA and the capacitor to VDDA, so VBP follows VDDA
+XRfp1 VBPD RFP1 VDDA rhigh w=0.5u l=1184u b=0
+XRfp2 RFP1 RFP2 VDDA rhigh w=0.5u l=1184u b=0
+XRfp3 RFP2 RFP3 VDDA rhigh w=0.5u l=1184u b=0
+XRfp4 RFP3 VBP VDDA rhigh w=0.5u l=1184u b=0
 XMwbp VBPD WAKEB VBP VDDA sg13_hv_pmos w=4u l=0.4u
-* 30 pF, so the filter's parasitics to ground leave VBP within 0.1% of VDDA's ripple
-XCbp1 VBP VDDA cap_cmim w=81.6u l=81.6u
-XCbp2 VBP VDDA cap_cmim w=81.6u l=81.6u
-XCbp3 VBP VDDA cap_cmim w=81.6u l=81.6u
-* opened in power-down, so the filter keeps VCPF and M1's drain comes back to its level at wake-up
+* 52 pF, because the fold source's gm is the largest on these gates; its diode refills it in 0.3 us
+XCbp1 VBP VDDA cap_cmim w=93u l=93u
+XCbp2 VBP VDDA cap_cmim w=93u l=93u
+XCbp3 VBP VDDA cap_cmim w=93u l=93u
+XCbp4 VBP VDDA cap_cmim w=93u l=93u
+* fold cascode gate, opened in power-down so that the filter keeps VCPF for the wake-up
 XMenc VCP EN VCPH VSSA sg13_hv_nmos w=2u l=0.45u
-XRfc1 VCPH RFC1 VSSA rppd w=0.5u l=480u b=0
-XRfc2 RFC1 VCPF VSSA rppd w=0.5u l=480u b=0
+XRfc1 VCPH RFC1 VSSA rhigh w=0.5u l=1184u b=0
+XRfc2 RFC1 RFC2 VSSA rhigh w=0.5u l=1184u b=0
+XRfc3 RFC2 RFC3 VSSA rhigh w=0.5u l=1184u b=0
+XRfc4 RFC3 VCPF VSSA rhigh w=0.5u l=1184u b=0
 XMwbc VCPH WAKE VCPF VSSA sg13_hv_nmos w=2u l=0.45u
-XCbc VCPF VSSA cap_cmim w=81.6u l=81.6u
-XRfn1 IB_CSA RFN1 VSSA rppd w=0.5u l=480u b=0
-XRfn2 RFN1 VBNF VSSA rppd w=0.5u l=480u b=0
+XCbc VCPF VSSA cap_cmim w=93u l=93u
+* fold sink gate
+XRfn1 IB_CSA RFN1 VSSA rhigh w=0.5u l=1184u b=0
+XRfn2 RFN1 RFN2 VSSA rhigh w=0.5u l=1184u b=0
+XRfn3 RFN2 RFN3 VSSA rhigh w=0.5u l=1184u b=0
+XRfn4 RFN3 VBNF VSSA rhigh w=0.5u l=1184u b=0
 XMwbn IB_CSA WAKE VBNF VSSA sg13_hv_nmos w=2u l=0.45u
-XCbn VBNF VSSA cap_cmim w=81.6u l=81.6u
+XCbn VBNF VSSA cap_cmim w=93u l=93u
 
 * power-down clamps
 XMpdp1 VBP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
@@ -74,9 +82,9 @@ XRls AG A VSSA rppd w=2u l=184u b=0
 XCls AG A cap_cmim w=36.5u l=36.5u
 
 * FOLLOWER
-* 0.4 mA sink covers the CR resistor current of the largest pulse
+* 0.72 mA sink covers the CR resistor current of the largest pulse
 XMfo VDDA AG AOUT VSSA sg13_hv_nmos w=400u l=0.5u ng=40
-XMfs AOUT IB_CSA VSSA VSSA sg13_hv_nmos w=200u l=2u ng=10
+XMfs AOUT IB_CSA VSSA VSSA sg13_hv_nmos w=360u l=2u ng=18
 
 * GATE SERVO
 * finite gain, so Rp Cc is the only integrator; 20 uA tail and a 1:4 mirror give

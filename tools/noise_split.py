@@ -29,7 +29,6 @@ DEFAULT_ON = {"sw_noise"}   # on when a card leaves it out, so it is added
 QUIET = "_quiet"
 
 NOISELESS = set("cvilefghbka")   # elements that make no noise in .noise
-ANALYSES = {"op", "noise", "tran", "ac", "dc", "pz", "sens", "tf", "disto", "sp"}
 RESERVED = {"full", "rest"}
 
 BAND_FRACTION = 2 / 3   # a band is the narrowest run of whole decades with this much of the power
@@ -581,20 +580,17 @@ def quiet_netlist(deck, quiet):
 
 
 def bench_control(deck):
-    """Lines of the bench's .control block before its first analysis, and its noise run at OUT."""
+    """Lines of the bench's .control block before its noise run at OUT, and that run."""
     lines = [text for _, _, text in logical_lines(deck.lines)]
     heads = [text.split()[0].lower() for text in lines]
     if ".control" not in heads or ".endc" not in heads:
         raise SplitError(f"{deck.folder / 'run.sp'}: no .control block")
     block = lines[heads.index(".control") + 1:heads.index(".endc")]
-    prologue = []
-    for text in block:
-        if text.split()[0].lower() in ANALYSES:
-            break
-        prologue.append(text)
     noise = next((text for text in block if re.match(r"(?i)noise\s+v\(out\)\s", text)), None)
     if noise is None:
         raise SplitError(f"{deck.folder / 'run.sp'}: no `noise v(out) ...` line in the bench")
+    # the bench's own steps to its operating point (an op with WAKE closed, then alters) stay
+    prologue = block[:block.index(noise)]
     words = noise.split()
     if len(words) != 7 or words[3].lower() != "dec":
         raise SplitError(f"{deck.folder / 'run.sp'}: expected `noise v(out) SOURCE dec N 1 1g`, found `{noise}`")
@@ -603,7 +599,7 @@ def bench_control(deck):
     prologue = [text for text in prologue if not re.match(r"(?i)set\s+num_threads", text)]
     return ["set num_threads=1"] + prologue + [
         "op", "print all > op.txt", noise, "print onoise_total",
-        "setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata spectrum.dat onoise_spectrum"]
+        "setplot previous", "set wr_singlescale", "set wr_vecnames", "wrdata spectrum.dat onoise_spectrum"]
 
 
 def write_run(deck, kit, folder, quiet, control, spiceinit):
