@@ -20,7 +20,7 @@ Iref 0 iref dc 10u
 Rref iref 0 10meg
 Cref iref 0 2p
 
-Xbias vdda 0 iref en enb wake wakeb ib_csa ib_ka ib_int1 ib_int2 ib_buf vbl vcm bias
+Xbias vdda 0 iref en enb wake wakeb ib_csa ib_ka ib_int1 ib_int2 vbl vcm bias
 
 * RECEIVER DIODES
 Vcsa ib_csa load_csa 0
@@ -30,9 +30,7 @@ XLka load_ka load_ka 0 0 sg13_hv_nmos w=2u l=4u
 Vint1 ib_int1 load_int1 0
 XLint1 load_int1 load_int1 0 0 sg13_hv_nmos w=10u l=2u
 Vint2 ib_int2 load_int2 0
-XLint2 load_int2 load_int2 0 0 sg13_hv_nmos w=5u l=2u
-Vbuf ib_buf load_buf 0
-XLbuf load_buf load_buf 0 0 sg13_hv_nmos w=10u l=2u
+XLint2 load_int2 load_int2 0 0 sg13_hv_nmos w=7.5u l=2u
 
 * GATE LOADS
 XGbl 0 vbl 0 0 sg13_hv_nmos w=20u l=20u
@@ -40,7 +38,7 @@ XGcm1 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
 XGcm2 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
 XGcm3 0 vcm 0 0 sg13_hv_nmos w=20u l=20u
 
-.save v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf) i(Vdda)
+.save v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vdda)
 
 .control
 set num_threads=1
@@ -49,7 +47,7 @@ tran 10n 2.02m 0 2u
 * last time each output sits outside a 2 % band around its end value
 let outputs = 0
 let last = 0
-foreach out v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2) i(Vbuf)
+foreach out v(vbl) v(vcm) i(Vcsa) i(Vka) i(Vint1) i(Vint2)
   let wave = $out
   let final = wave[length(wave)-1]
   let outside = abs(wave - final) gt 0.02*abs(final)
@@ -65,7 +63,6 @@ let ib_csa_ua = i(Vcsa)[length(time)-1]*1e6
 let ib_ka_ua = i(Vka)[length(time)-1]*1e6
 let ib_int1_ua = i(Vint1)[length(time)-1]*1e6
 let ib_int2_ua = i(Vint2)[length(time)-1]*1e6
-let ib_buf_ua = i(Vbuf)[length(time)-1]*1e6
 let vbl_v = v(vbl)[length(time)-1]
 let vcm_v = v(vcm)[length(time)-1]
 
@@ -79,7 +76,6 @@ echo ib_csa_ua = $&ib_csa_ua
 echo ib_ka_ua = $&ib_ka_ua
 echo ib_int1_ua = $&ib_int1_ua
 echo ib_int2_ua = $&ib_int2_ua
-echo ib_buf_ua = $&ib_buf_ua
 echo vbl_v = $&vbl_v
 echo vcm_v = $&vcm_v
 echo vbl_shift_mv = $&vbl_shift_mv
