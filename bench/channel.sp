@@ -5,10 +5,14 @@
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .param vdd=3.3 vddd=1.2 ileak=0 cdet=32p
-.param ramp=1
 
 .include fixture.inc
 .include ../spice/syltra.spice
+
+* SUPPLY RAMP
+* Set after the fixture, because ngspice keeps the last definition of a parameter and the fixture's
+* ramp=0 would otherwise start the supplies at full value under uic.
+.param ramp=1
 
 * SEQUENCER
 * The cold-start wait counts 100 cycles here instead of the product's 50000, and the clock stops for 5 ms
@@ -45,9 +49,13 @@ Cload out 0 20p
 set num_threads=1
 * the default reltol, because the clock edges make this the longest run by far
 option reltol=1e-3
-save v(out) v(ready) v(pd) i(vdda) v(xdut.xchan.fb) v(xdut.xchan.vbl) v(xdut.xchan.vcm)
+save v(out) v(ready) v(pd) i(vdda) v(vdda) v(xdut.xchan.fb) v(xdut.xchan.vbl) v(xdut.xchan.vcm)
 * a 1 us step limit gives the figures of a 200 ns limit to four digits at tt, in 9 minutes against 11
 tran 100n 8.072m 0 1u uic
+
+* SUPPLY AT THE START
+* a tenth of the way up the 1 us ramp, so a supply that starts at full value shows
+meas tran vdda_start_v find v(vdda) at=100n
 
 * FB AT THE COLD-START READY, AT THE WAKE-UP READY AND 1 MS LATER
 meas tran tcold when v(ready)=0.6 rise=1

@@ -342,11 +342,14 @@ The rows marked pending above are not met. Their best figures and the attempts b
 
 Note also:
 
-- The wake-up baseline row compares OUT at READY with OUT 1 ms later. Against the settled channel
-  (the active operating point at the same corner) OUT at READY is about 12 mV off at tt and fast_cold,
-  because VCM relaxes over seconds after its kick, so that row reads met but would miss against the
-  settled baseline.
-- The FB rows at 70 nA run at tt only.
+- The results above judged the wake-up baseline against OUT 1 ms later. The channel bench now
+  judges it against the settled channel (the active operating point at the same corner), and OUT at
+  READY is 11.6 mV off at tt, 9.8 mV at slow_hot and 12.1 mV at fast_cold, because VCM relaxes over
+  seconds after its kick (channel bench, extracted core, ``signoff sim`` at each corner, 0 nA). At
+  slow_cold that operating point is not found, so the row has no figure there.
+- The results above ran the FB rows at 70 nA at tt only. They now run at every corner, and FB is
+  18.1 mV above VBL 1 ms after READY at slow_hot and 10.1 mV above at fast_cold (channel bench,
+  extracted core, ``signoff sim`` at each corner, 70 nA), against 10 mV.
 - Not run: a 100 MeV charge at READY at the slow corners, a gate-level simulation of the sequencer,
   and the flow's own DRC and LVS in CI. The transistor pulse train runs at tt only. The crossing
   corners (``doc/crossings.rst``) ran once outside CI; there the noise bench finds no operating point

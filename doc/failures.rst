@@ -515,6 +515,30 @@ Linearity at fast_cold
    pulse above about 10 MeV, which cost 5% of the gain from 10 to 35 MeV at fast_cold and made up
    most of the error. What is left is int2's compression at 100 MeV (0.88% at fast_cold, 0.37% at tt and 0.14 to 0.19% at the slow corners, linearity).
 
+Wake-up baseline against a late window
+   The channel bench took OUT's final baseline as its mean over a window 1 ms after READY, and read
+   0.18 mV at tt. VCM is kicked at the bias start and relaxes through 30 GOhm and 80 pF over seconds,
+   so that window was not final (design review R18). The bench now runs the active operating point of
+   the same channel (``bench/settled.sp``, WAKE open), which ``tools/settled.py`` composes in the run's
+   folder with the run's corner, leakage and cells, and judges OUT at READY against it. This gives
+   11.6 mV at tt, 9.8 mV at slow_hot and 12.1 mV at fast_cold (channel, 0 nA). At slow_cold that
+   operating point is not found (design review R16), so ``baseline_err_mv`` has no figure there and the
+   row fails at that corner alone. The old figure is still printed as ``baseline_window_mv``.
+
+Supply ramp of the channel bench
+   The channel bench set ramp=1 before it included the fixture, whose own ramp=0 came later and won,
+   so the supplies started at full value under uic. The bench now sets it after the fixture and
+   prints VDDA 100 ns into the run, which the row ``supply_ramp`` holds (0.33 V at tt, 0.30 V at
+   slow_cold, channel). With the ramp the cold start still reaches READY with FB 0.5 mV below VBL at
+   tt and 9.9 mV below at slow_cold, and the wake-up figures at tt are unchanged to three digits. The power-down bench
+   sets ramp=1 before the fixture in the same way and has not been changed.
+
+FB rows at 70 nA at tt only
+   The 70 nA wake-up rows ran at tt only, so slow_hot, where the leakage is highest, was not judged
+   (design review R19). Both rows now run at every corner. FB - VBL 1 ms after READY is +18.1 mV at
+   slow_hot and +10.1 mV at fast_cold, both outside the 10 mV row, and +5.0 mV at slow_cold (channel,
+   70 nA).
+
 ENC ATTEMPTS
 ------------
 

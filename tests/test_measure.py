@@ -1,4 +1,6 @@
 import math
+import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import measure  # noqa: E402
+import settled  # noqa: E402
 from figures import assert_fails, call, write_table as write  # noqa: E402
 
 TAU = 330e-9
@@ -185,18 +188,43 @@ def rise_answer():
                   - optimize.brentq(shape, 1e-6, 2.0, args=(0.1,)))
 
 
-@pytest.mark.parametrize("peak", [0.083, -0.5])
-def test_pulse(tmp_path, capsys, peak):
+@pytest.mark.parametrize("peak, polarity", [(0.083, []), (0.083, ["--polarity", "rising"]),
+                                            (-0.5, ["--polarity", "falling"])])
+def test_pulse(tmp_path, capsys, peak, polarity):
     time = np.arange(0, 40e-6, 1e-9)
     volts = 0.6 + shaper(time, 1e-6, peak)
     path = write(tmp_path / "p.txt", ["time", "v"], time, volts)
     code, figures, _ = run(capsys, "pulse", path, "--charge-time", 1e-6,
-                           "--baseline-before", 0.9e-6, "--recovery")
+                           "--baseline-before", 0.9e-6, "--recovery", *polarity)
     assert code == 0
-    assert figures["peak_v"] == pytest.approx(peak, rel=1e-5)
+    assert figures["peak_v"] == pytest.approx(abs(peak), rel=1e-5)
     assert figures["tp_ns"] == pytest.approx(660, abs=0.5)
     assert figures["rise_ns"] == pytest.approx(1e9 * rise_answer(), abs=0.5)
     assert figures["recovery_us"] == pytest.approx(1e6 * TAU * pulse_answer(0.01), abs=2e-3)
+
+
+@pytest.mark.parametrize("peak, polarity", [(-0.5, "rising"), (0.083, "falling")])
+def test_pulse_of_the_wrong_sign(tmp_path, capsys, peak, polarity):
+    time = np.arange(0, 40e-6, 1e-9)
+    path = write(tmp_path / "p.txt", ["time", "v"], time, 0.6 + shaper(time, 1e-6, peak))
+    code, figures, error = call(capsys, measure.main, ["pulse", path, "--charge-time", 1e-6,
+                                                       "--baseline-before", 0.9e-6, "--mev", 5,
+                                                       "--polarity", polarity])
+    assert code != 0 and not figures
+    assert f"{polarity} pulse is expected" in error
+
+
+def test_pulse_with_an_undershoot(tmp_path, capsys):
+    # a falling pulse followed by a rising one a fifth of its size
+    time = np.arange(0, 40e-6, 1e-9)
+    volts = 2.4 + shaper(time, 1e-6, -0.5) + shaper(time, 3e-6, 0.1)
+    path = write(tmp_path / "p.txt", ["time", "v"], time, volts)
+    code, figures, _ = run(capsys, "pulse", path, "--charge-time", 1e-6, "--baseline-before", 0.9e-6,
+                           "--polarity", "falling")
+    assert code == 0
+    assert figures["peak_v"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["tp_ns"] == pytest.approx(660, abs=5)
+    fails(capsys, "pulse", path, "--charge-time", 1e-6, "--baseline-before", 0.9e-6)
 
 
 def test_pulse_without_recovery(tmp_path, capsys):
@@ -223,25 +251,35 @@ def test_pulse_failures(tmp_path, capsys):
 # WAKE
 
 PULSES = (14.5e-6, 24.5e-6, 40e-6)
+CHANNEL = ["time", "v(out)", "v(ready)", "v(pd)", "i(vdda)"]
 
 
-def channel(ready_peak=0.0834, supply=-2.9e-3):
+def channel(ready_peak=0.0834, supply=-2.9e-3, sign=1, baseline=0.6):
+    """OUT settles by 4 mV onto its baseline 6 us after READY and carries three pulses of 0.0834 V
+    (or ready_peak), 0.84 V and 0.0830 V in the direction of sign."""
     time = np.round(np.arange(0, 60e-6, 5e-9), 12)
     pd = np.interp(time, [2e-6, 2.01e-6], [1.2, 0.0])
     ready = np.interp(time, [14e-6, 14.01e-6], [0.0, 1.2])
-    out = np.interp(time, [20e-6, 21e-6], [0.604, 0.600])
+    out = np.interp(time, [20e-6, 21e-6], [baseline + 0.004, baseline])
     for start, peak in zip(PULSES, (ready_peak, 0.84, 0.0830)):
-        out = out + shaper(time, start, peak)
+        out = out + shaper(time, start, sign * peak)
     current = np.where(time < 14e-6, -2e-6, supply)
     return time, out, ready, pd, current
 
 
 def wake_file(path, **options):
-    return write(path, ["time", "v(out)", "v(ready)", "v(pd)", "i(vdda)"], *channel(**options))
+    return write(path, CHANNEL, *channel(**options))
 
 
-def wake(capsys, path, *extra):
-    return run(capsys, "wake", path, "--vdda", 3.3, "--vddd", 1.2, "--pulses", *PULSES, *extra)
+def settled_file(path, text="settled_out_v = 0.6157"):
+    path.write_text(text + "\n")
+    return str(path)
+
+
+def wake(capsys, path, *extra, settled=None):
+    settled = settled or settled_file(Path(path).with_name("settled.txt"))
+    return run(capsys, "wake", path, "--settled", settled, "--vdda", 3.3, "--vddd", 1.2,
+               "--pulses", *PULSES, *extra)
 
 
 @pytest.mark.parametrize("ready_peak", [0.0834, 0.0826])
@@ -249,10 +287,63 @@ def test_wake(tmp_path, capsys, ready_peak):
     code, figures, _ = wake(capsys, wake_file(tmp_path / "w.txt", ready_peak=ready_peak))
     assert code == 0
     assert figures["wake_us"] == pytest.approx(12.0, abs=1e-6)
-    assert figures["baseline_err_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["out_ready_v"] == pytest.approx(0.604, abs=1e-9)
+    assert figures["settled_out_v"] == 0.6157
+    assert figures["baseline_err_mv"] == pytest.approx(11.7, abs=1e-6)
+    assert figures["baseline_window_mv"] == pytest.approx(4.0, abs=1e-3)
     assert figures["peak_err_pct"] == pytest.approx(100 * 0.0004 / 0.083, rel=1e-3)
     assert figures["sens_mv_mev"] == pytest.approx(16.8, rel=1e-4)
     assert figures["power_mw"] == pytest.approx(2.9e-3 * 3.3 * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("settled, error_mv", [(0.5923, 11.7), (0.6157, 11.7), (0.604, 0.0)])
+def test_wake_baseline_either_side(tmp_path, capsys, settled, error_mv):
+    path = wake_file(tmp_path / "w.txt")
+    settled = settled_file(tmp_path / "s.txt", f"settled_out_v = {settled}")
+    code, figures, _ = wake(capsys, path, settled=settled)
+    assert code == 0
+    assert figures["baseline_err_mv"] == pytest.approx(error_mv, abs=1e-6)
+
+
+@pytest.mark.parametrize("ready_peak", [0.0834, 0.0826])
+def test_wake_falling(tmp_path, capsys, ready_peak):
+    path = wake_file(tmp_path / "w.txt", ready_peak=ready_peak, sign=-1, baseline=2.4)
+    settled = settled_file(tmp_path / "s.txt", "settled_out_v = 2.4157")
+    code, figures, _ = wake(capsys, path, "--polarity", "falling", settled=settled)
+    assert code == 0
+    assert figures["baseline_err_mv"] == pytest.approx(11.7, abs=1e-6)
+    assert figures["peak_err_pct"] == pytest.approx(100 * 0.0004 / 0.083, rel=1e-3)
+    assert figures["sens_mv_mev"] == pytest.approx(16.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("sign, polarity", [(-1, []), (-1, ["--polarity", "rising"]),
+                                            (1, ["--polarity", "falling"])])
+def test_wake_pulses_of_the_wrong_sign(tmp_path, capsys, sign, polarity):
+    path = wake_file(tmp_path / "w.txt", sign=sign)
+    code, figures, error = wake(capsys, path, *polarity)
+    assert code != 0 and not figures
+    assert "pulse is expected" in error
+
+
+def test_wake_without_an_operating_point(tmp_path, capsys):
+    settled = settled_file(tmp_path / "s.txt",
+                           "no operating point: Error: Transient op failed, timestep too small")
+    code, figures, error = wake(capsys, wake_file(tmp_path / "w.txt"), settled=settled)
+    assert code == 0
+    assert "baseline_err_mv" not in figures and "settled_out_v" not in figures
+    assert "timestep too small" in error
+    assert figures["baseline_window_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["sens_mv_mev"] == pytest.approx(16.8, rel=1e-4)
+    assert {"wake_us", "peak_err_pct", "power_mw"} <= set(figures)
+
+
+@pytest.mark.parametrize("text", ["", "settled_out_v = ", "settled_out_v = 0.66e-0l", "settled_out_v = nan",
+                                  "settled_out_v = 0.66\nsettled_out_v = 0.67", "0.6648",
+                                  "settled.py: no such file: run.sp"])
+def test_wake_with_a_garbled_settled_file(tmp_path, capsys, text):
+    path = wake_file(tmp_path / "w.txt")
+    fails(capsys, "wake", path, "--settled", settled_file(tmp_path / "s.txt", text), "--vdda", 3.3,
+          "--vddd", 1.2, "--pulses", *PULSES)
 
 
 def test_wake_windows(tmp_path, capsys):
@@ -264,40 +355,42 @@ def test_wake_windows(tmp_path, capsys):
 
 
 def test_wake_failures(tmp_path, capsys):
-    fails(capsys, *["wake", tmp_path / "absent.txt", "--vdda", 3.3, "--vddd", 1.2, "--pulses", *PULSES])
+    settled = settled_file(tmp_path / "settled.txt")
+    fails(capsys, "wake", tmp_path / "absent.txt", "--settled", settled, "--vdda", 3.3, "--vddd", 1.2,
+          "--pulses", *PULSES)
+    fails(capsys, "wake", wake_file(tmp_path / "w.txt"), "--settled", tmp_path / "absent.txt",
+          "--vdda", 3.3, "--vddd", 1.2, "--pulses", *PULSES)
     wrong_sign = wake_file(tmp_path / "sign.txt", supply=2.9e-3)
     assert wake(capsys, wrong_sign)[0] != 0
 
     time, out, ready, pd, current = channel()
-    never = write(tmp_path / "never.txt", ["time", "v(out)", "v(ready)", "v(pd)", "i(vdda)"],
-                  time, out, 0 * ready, pd, current)
+    never = write(tmp_path / "never.txt", CHANNEL, time, out, 0 * ready, pd, current)
     assert wake(capsys, never)[0] != 0
     missing = write(tmp_path / "missing.txt", ["time", "v(out)", "v(ready)", "i(vdda)"],
                     time, out, ready, current)
     assert wake(capsys, missing)[0] != 0
-    quiet = write(tmp_path / "quiet.txt", ["time", "v(out)", "v(ready)", "v(pd)", "i(vdda)"],
-                  time, 0.6 + 0 * out, ready, pd, current)
+    quiet = write(tmp_path / "quiet.txt", CHANNEL, time, 0.6 + 0 * out, ready, pd, current)
     assert wake(capsys, quiet)[0] != 0
     early = wake(capsys, wake_file(tmp_path / "early.txt"), "--power-window", 10e-6, 20e-6)
     assert early[0] != 0
 
 
-@pytest.mark.parametrize("peak", [0.83, -0.5])
-def test_pulse_sensitivity(tmp_path, capsys, peak):
+@pytest.mark.parametrize("peak, polarity", [(0.83, "rising"), (-0.5, "falling")])
+def test_pulse_sensitivity(tmp_path, capsys, peak, polarity):
     time = np.arange(0, 4e-6, 1e-9)
     path = write(tmp_path / "p.txt", ["time", "v"], time, 0.6 + shaper(time, 1e-6, peak))
     code, figures, _ = run(capsys, "pulse", path, "--charge-time", 1e-6, "--baseline-before", 0.9e-6,
-                           "--mev", 50)
+                           "--mev", 50, "--polarity", polarity)
     assert code == 0
-    assert figures["sens_mv_mev"] == pytest.approx(20 * peak, rel=1e-5)
-    fails(capsys, "pulse", path, "--charge-time", 1e-6, "--baseline-before", 0.9e-6, "--mev", 0)
+    assert figures["sens_mv_mev"] == pytest.approx(20 * abs(peak), rel=1e-5)
+    fails(capsys, "pulse", path, "--charge-time", 1e-6, "--baseline-before", 0.9e-6, "--mev", 0,
+          "--polarity", polarity)
 
 
 def test_wake_after_an_earlier_release(tmp_path, capsys):
     time, out, ready, pd, current = channel()
     pd = np.where((time > 0.5e-6) & (time < 1e-6), 0.0, pd)
-    path = write(tmp_path / "w.txt", ["time", "v(out)", "v(ready)", "v(pd)", "i(vdda)"],
-                 time, out, ready, pd, current)
+    path = write(tmp_path / "w.txt", CHANNEL, time, out, ready, pd, current)
     code, figures, _ = wake(capsys, path)
     assert code == 0
     assert figures["wake_us"] == pytest.approx(13.5, abs=5e-3)
@@ -378,3 +471,132 @@ def test_shares_failures(tmp_path, capsys):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(Path(path).read_text().replace("e-08", "e-0x", 1))
     fails(capsys, "shares", garbled, "--stages", *SHARE_STAGES)
+
+
+# SETTLED OPERATING POINT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def run_folder(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "settled_run", folder)
+    return folder
+
+
+def test_settled_deck(tmp_path):
+    deck = settled.compose(run_folder(tmp_path), CASES / "settled_body.sp")
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "* Settled stage: its operating point"
+    assert lines[1:8] == (CASES / "settled_run" / "run.sp").read_text().splitlines()[1:8]
+    assert lines[-4:] == [".param vdd=3.0", ".param ileak=7e-08",
+                          ".param signoff_spare0=0 signoff_spare1=0", ".end"]
+    assert lines.index(".param vdd=3.3 ileak=0") < len(lines) - 4
+
+    # the run's leaf cell stands, the body's copy of it goes, and its parent is inlined
+    text = "\n".join(lines)
+    assert ".subckt leaf" not in text and "l=20u" not in text
+    assert ".subckt stage VDDA VSSA IN OUT" in text and "Vdda vdda 0 {vdd}" in text
+    assert "cornerMOShv.lib mos_tt" not in text and "sg13g2_stdcell" not in text
+    assert sum(line.split()[:1] == [".lib"] for line in lines) == 2
+    assert lines.count(".end") == 1
+    assert "op" in lines and lines.index("op") > lines.index(".include cells.spice")
+
+
+@pytest.mark.parametrize("damage", ["no deck", "no cells", "no cell include", "no endc", "no params",
+                                    "stray line"])
+def test_settled_deck_failures(tmp_path, damage):
+    folder = run_folder(tmp_path)
+    deck = folder / "run.sp"
+    text = deck.read_text()
+    if damage == "no deck":
+        deck.unlink()
+    elif damage == "no cells":
+        (folder / "cells.spice").unlink()
+    elif damage == "no cell include":
+        deck.write_text(text.replace(".include cells.spice\n", ""))
+    elif damage == "no endc":
+        deck.write_text(text.replace(".endc\n", ""))
+    elif damage == "no params":
+        deck.write_text(text.replace(".param signoff_spare0=0 signoff_spare1=0\n", "")
+                        .replace(".endc\n.param vdd=3.0\n.param ileak=7e-08\n", ".endc\n"))
+    else:
+        deck.write_text(text.replace(".end\n", "Xextra in out stage\n.end\n"))
+    with pytest.raises(settled.SettledError):
+        settled.compose(folder, CASES / "settled_body.sp")
+
+
+def test_settled_deck_missing_include(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text((CASES / "settled_body.sp").read_text())
+    with pytest.raises(settled.SettledError, match="settled_parts.inc not found"):
+        settled.compose(run_folder(tmp_path), body)
+
+
+def log_case(name):
+    return (CASES / name).read_text()
+
+
+def test_settled_log():
+    assert settled.read_log(log_case("settled_converged.log"), 0) == (0.66478925356, None)
+
+
+@pytest.mark.parametrize("name, reason", [("settled_no_point.log", "Transient op failed, timestep too small"),
+                                          ("settled_fallback.log", "Transient op started")])
+def test_settled_log_without_an_operating_point(name, reason):
+    value, found = settled.read_log(log_case(name), 0)
+    assert value is None
+    assert reason in found
+
+
+@pytest.mark.parametrize("text, code", [
+    (log_case("settled_garbled.log"), 0),
+    (log_case("settled_garbled.log").replace("settled_out_v = 6.6478925356e-0l\n", ""), 0),
+    (log_case("settled_converged.log") + "settled_out_v = 6.6e-01\n", 0),
+    (log_case("settled_converged.log").replace("6.6478925356e-01", "nan"), 0),
+    (log_case("settled_converged.log"), 1),
+    ("Error: unknown subckt: channel\n" + log_case("settled_converged.log"), 0),
+    ("", 0),
+])
+def test_settled_log_garbled(text, code):
+    with pytest.raises(settled.SettledError):
+        settled.read_log(text, code)
+
+
+def fake_ngspice(tmp_path, monkeypatch, log):
+    """An ngspice on PATH that prints a stored log, and the folder of a .spiceinit."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(f"#!/bin/sh\ncat '{CASES / log}'\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("log, code, output", [
+    ("settled_converged.log", 0, "settled_out_v = 0.664789254\n"),
+    ("settled_no_point.log", 0, "no operating point: Error: Transient op failed, timestep too small\n"),
+    ("settled_garbled.log", 1, ""),
+])
+def test_settled_command(tmp_path, monkeypatch, capsys, log, code, output):
+    fake_ngspice(tmp_path, monkeypatch, log)
+    folder = run_folder(tmp_path)
+    assert settled.main([str(folder), str(CASES / "settled_body.sp")]) == code
+    captured = capsys.readouterr()
+    assert captured.out == output
+    assert (folder / "settled.log").read_text() == (CASES / log).read_text()
+    if output != "settled_out_v = 0.664789254\n":
+        assert captured.err.startswith("settled.py: ")
+
+
+def test_settled_command_failures(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "settled_converged.log")
+    assert settled.main([str(tmp_path / "absent"), str(CASES / "settled_body.sp")]) == 1
+    assert settled.main([str(run_folder(tmp_path)), str(tmp_path / "absent.sp")]) == 1
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    assert settled.main([str(tmp_path / "run"), str(CASES / "settled_body.sp")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.count("settled.py: ") == 3

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -46,6 +47,26 @@ def read_table(path, columns):
 def check_scale(scale, path, name):
     if len(scale) < 2 or np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: {name} must rise strictly, with two points or more")
+
+
+def read_settled(path):
+    """OUT of the settled channel from the output of tools/settled.py, or None and the reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no such file: {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) == 1:
+        value = re.fullmatch(r"settled_out_v\s*=\s*(\S+)", lines[0])
+        if value:
+            try:
+                volts = float(value.group(1))
+            except ValueError:
+                volts = math.nan
+            if math.isfinite(volts):
+                return volts, None
+        elif lines[0].startswith("no operating point"):
+            return None, lines[0]
+    raise MeasureError(f"{path}: expected one line, 'settled_out_v = V' or 'no operating point: ...'")
 
 
 # HELPERS
@@ -108,6 +129,19 @@ def require_event(peak, scale, what):
     floor = max(1e-6, 1e-4 * scale)
     if abs(peak) <= floor:
         raise MeasureError(f"no {what}: the largest deviation is {peak:.3g} V")
+
+
+POLARITY = {"rising": 1, "falling": -1}
+
+
+def oriented(peak, polarity, what):
+    """The peak's size in the expected direction; a largest deviation of the other sign is an error."""
+    size = POLARITY[polarity] * peak
+    if size < 0:
+        found = "rises" if peak > 0 else "falls"
+        raise MeasureError(f"the {what} {found} by {abs(peak):.4g} V where a {polarity} pulse "
+                           "is expected")
+    return size
 
 
 # KINDS
@@ -247,31 +281,31 @@ def measure_pulse(args):
 
     peak_time, peak, peak_index = extreme(time, volts, args.charge_time, time[-1], baseline)
     require_event(peak, np.ptp(volts), "pulse after the charge time")
+    peak = oriented(peak, args.polarity, "pulse after the charge time")
     if peak_index == len(time) - 1:
         raise MeasureError("the pulse peaks at the end of the record")
 
-    # 10-90% on the last rise into the peak
-    sign = 1 if peak > 0 else -1
-    rising = sign * (volts - baseline)
+    # 10-90% on the last edge into the peak
+    leading = POLARITY[args.polarity] * (volts - baseline)
     before = (time >= args.charge_time) & (time <= peak_time)
-    t90 = crossings(time[before], rising[before], 0.9 * abs(peak), +1)
+    t90 = crossings(time[before], leading[before], 0.9 * peak, +1)
     if not t90:
-        raise MeasureError("no rising edge through 90% of the peak")
+        raise MeasureError("no leading edge through 90% of the peak")
     early = before & (time <= t90[-1])
-    t10 = crossings(time[early], rising[early], 0.1 * abs(peak), +1)
+    t10 = crossings(time[early], leading[early], 0.1 * peak, +1)
     if not t10:
-        raise MeasureError("no rising edge through 10% of the peak")
+        raise MeasureError("no leading edge through 10% of the peak")
     figures = {"peak_v": peak, "tp_ns": 1e9 * (peak_time - args.charge_time),
                "rise_ns": 1e9 * (t90[-1] - t10[-1])}
 
     if args.recovery:
-        outside = np.nonzero(np.abs(volts - baseline) > 0.01 * abs(peak))[0]
+        outside = np.nonzero(np.abs(volts - baseline) > 0.01 * peak)[0]
         outside = outside[time[outside] > peak_time]
         last = outside[-1] if len(outside) else peak_index
         if last == len(time) - 1:
             raise MeasureError("the pulse does not return within 1% before the end of the record")
         back = crossings(time[last:last + 2], np.abs(volts[last:last + 2] - baseline),
-                         0.01 * abs(peak), -1)
+                         0.01 * peak, -1)
         figures["recovery_us"] = 1e6 * (back[0] - args.charge_time)
     if args.mev is not None:
         if not args.mev > 0:
@@ -286,6 +320,7 @@ def measure_wake(args):
     time = table["time"]
     check_scale(time, args.file, "time")
     out = table["v(out)"]
+    settled_out, reason = read_settled(args.settled)
     half = args.vddd / 2
 
     pd_fall = [t for t in crossings(time, table["v(pd)"], half, -1) if t >= args.after]
@@ -313,7 +348,7 @@ def measure_wake(args):
         baseline = value_at(time, out, start)
         _, peak, _ = extreme(time, out, start, stop, baseline)
         require_event(peak, np.ptp(out), f"pulse after {start:g} s")
-        peaks.append(peak)
+        peaks.append(oriented(peak, args.polarity, f"pulse after {start:g} s"))
     ready_peak, big_peak, settled_peak = peaks
 
     at_ready = value_at(time, out, min(ready, args.pulses[0]))
@@ -322,13 +357,22 @@ def measure_wake(args):
     if power <= 0:
         raise MeasureError(f"VDDA absorbs power ({power:.3g} W); i(vdda) must be the "
                            "ngspice branch current, negative when the source supplies")
-    return {
-        "wake_us": 1e6 * (ready - pd_fall[0]),
-        "baseline_err_mv": 1e3 * abs(at_ready - final),
-        "peak_err_pct": 100 * abs(ready_peak - settled_peak) / abs(settled_peak),
+    figures = {"wake_us": 1e6 * (ready - pd_fall[0]), "out_ready_v": at_ready}
+
+    # The baseline row is judged against the settled channel. Where its operating point is unknown
+    # the figure is left out, so that only that row fails.
+    if settled_out is None:
+        print(f"measure.py wake: baseline_err_mv is left out, {reason}", file=sys.stderr)
+    else:
+        figures["settled_out_v"] = settled_out
+        figures["baseline_err_mv"] = 1e3 * abs(at_ready - settled_out)
+    figures.update({
+        "baseline_window_mv": 1e3 * abs(at_ready - final),
+        "peak_err_pct": 100 * abs(ready_peak - settled_peak) / settled_peak,
         "sens_mv_mev": 1e3 * big_peak / 50,
         "power_mw": 1e3 * power,
-    }
+    })
+    return figures
 
 
 # COMMAND LINE
@@ -385,12 +429,18 @@ def parser():
     shares.add_argument("--stages", nargs="+", required=True, metavar="STAGE")
     shares.set_defaults(run=measure_shares)
 
-    pulse = kinds.add_parser("pulse", parents=[common], help="one pulse",
+    polarity = argparse.ArgumentParser(add_help=False)
+    polarity.add_argument("--polarity", choices=sorted(POLARITY), default="rising",
+                          help="the direction of the pulse from its baseline (default rising); "
+                          "the figures are its size in that direction")
+
+    pulse = kinds.add_parser("pulse", parents=[common, polarity], help="one pulse",
                              description="Header `time v`. The baseline is v at --baseline-before. "
-                             "Prints peak_v (the largest deviation after the charge, signed), "
-                             "tp_ns from the charge time, rise_ns (10-90% of the last rise into "
-                             "the peak) and, with --recovery, recovery_us from the charge time "
-                             "until v stays within 1% of the peak of the baseline.",
+                             "Prints peak_v (the largest deviation after the charge, as its size "
+                             "in the direction of --polarity; a largest deviation of the other "
+                             "sign is an error), tp_ns from the charge time, rise_ns (10-90% of "
+                             "the last edge into the peak) and, with --recovery, recovery_us from "
+                             "the charge time until v stays within 1% of the peak of the baseline.",
                              epilog=DATA_HELP)
     pulse.add_argument("file")
     pulse.add_argument("--charge-time", type=float, required=True, metavar="T")
@@ -399,16 +449,21 @@ def parser():
     pulse.add_argument("--mev", type=float, help="the charge in MeV; adds sens_mv_mev, the peak per MeV")
     pulse.set_defaults(run=measure_pulse)
 
-    wake = kinds.add_parser("wake", parents=[common], help="channel wake-up",
+    wake = kinds.add_parser("wake", parents=[common, polarity], help="channel wake-up",
                             description="Header `time v(out) v(ready) v(pd) i(vdda)`. --pulses "
                             "gives the charge times of the 5 MeV pulse at READY, the 50 MeV "
-                            "pulse and the settled 5 MeV pulse, in that order. The final OUT "
-                            "baseline is its mean over --final-window (default the last 5% of "
-                            "the record) and the power is taken over --power-window (default the "
-                            "final window). Prints wake_us, baseline_err_mv, peak_err_pct, "
-                            "sens_mv_mev and power_mw.", epilog=DATA_HELP)
+                            "pulse and the settled 5 MeV pulse, in that order. --settled is the "
+                            "output of tools/settled.py, the OUT of the active operating point. "
+                            "Prints wake_us, out_ready_v (OUT at READY), settled_out_v and "
+                            "baseline_err_mv (OUT at READY against it; both are left out where "
+                            "the file says that there is no operating point), baseline_window_mv "
+                            "(OUT at READY against its mean over --final-window, default the last "
+                            "5% of the record), peak_err_pct, sens_mv_mev and power_mw (over "
+                            "--power-window, default the final window). Pulses are sized in the "
+                            "direction of --polarity.", epilog=DATA_HELP)
     wake.add_argument("file")
     wake.add_argument("--pulses", type=float, nargs=3, required=True, metavar="T")
+    wake.add_argument("--settled", required=True, metavar="FILE")
     wake.add_argument("--vdda", type=float, required=True)
     wake.add_argument("--vddd", type=float, required=True)
     wake.add_argument("--final-window", type=float, nargs=2, metavar="T")

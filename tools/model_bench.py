@@ -218,7 +218,7 @@ def compare(env, params, decks):
     simulate(decks["gain"], folder)
     reference = measure.measure_pulse(argparse.Namespace(
         file=folder / "gain.dat", charge_time=CHARGE_TIME, baseline_before=BASELINE_BEFORE,
-        recovery=False, mev=COMPARED_MEV))
+        recovery=False, mev=COMPARED_MEV, polarity="rising"))
     text = run_model(params, folder, [(0.0, COMPARED_MEV)], ["+cold_cycles=100", "+settle_us=20"])
     model_peak = pulses(text)[0]["peak_v"]
     transistor_peak = reference["peak_v"]
