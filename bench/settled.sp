@@ -10,11 +10,12 @@
 .include ../spice/channel.spice
 
 * CONTROLS
-* active with WAKE open and the shaper running, as in the noise bench
+* active with WAKE open and the shaper running, as in the noise bench; WAKE and the shaper reset
+* start closed for the first operating point only
 Ven en_a 0 {vddd}
 Vrst rst_a 0 0
-Vwake wake_a 0 0
-Vsh sh_a 0 0
+Vwake wake_a 0 {vddd}
+Vsh sh_a 0 {vddd}
 Xben en_in en_a vddd 0 sg13g2_buf_1
 Xbrst rst_in rst_a vddd 0 sg13g2_buf_1
 Xbwake wake_in wake_a vddd 0 sg13g2_buf_1
@@ -25,8 +26,11 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-* the noise bench's settings for the operating point with WAKE open, which still fail at slow_cold
-option reltol=1e-3 itl1=5000 gminfactor=3
+* the noise bench's steps to the operating point with WAKE open
+op
+option reltol=1e-3 abstol=1e-14 itl1=5000
+alter vwake dc=0
+alter vsh dc=0
 op
 let settled_out_v = v(out)
 let settled_fb_vbl_mv = 1000 * (v(xdut.fb) - v(xdut.vbl))

@@ -11,6 +11,7 @@
 .param tv=1 ti=0
 
 * SHAPER NETWORKS, AS IN THE CHANNEL
+* int1's op-amp takes its bias current from a source, int2's PMOS-input op-amp from a sink
 .param int1_rin=1.475k int1_rf=3.922k int1_cf=66.14p
 .param int2_rin=1.6k int2_rf=4k int2_cf=64.8p int2_rsh=7.06k
 
@@ -138,7 +139,7 @@ XA1 vdda 0 vcm1 sum1 aout1 ib1 en enb opamp
 VP_INT1 tp_int1 aout1 dc 0 ac {tv}
 IP_INT1 0 tp_int1 dc 0 ac {ti}
 XN1 vdda 0 x1 sum1 tp_int1 rst rstb integrator_network rin={int1_rin} rf={int1_rf} cf={int1_cf}
-IIB1L vdda ib1l dc 5u
+IIB1L ib1l 0 dc 7.5u
 XL1 vdda 0 tp_int1 l1 vcm1 ib1l rst rstb 0 en enb integrator_lifted rin={int2_rin} rf={int2_rf} cf={int2_cf} rsh={int2_rsh}
 XO1 l1 o1 out_load
 
@@ -147,8 +148,8 @@ VFB2 fb2 0 1.5
 XCD2 fb2 x2 cap_cmim w=342.5u l=342.5u
 IIB2D vdda ib2d dc 10u
 XD2 vdda 0 x2 in2 vcm1 ib2d rst rstb en enb integrator rin={int1_rin} rf={int1_rf} cf={int1_cf}
-IIB2 vdda ib2 dc 5u
-XA2 vdda 0 vcm1 sum2 aout2 ib2 en enb opamp
+IIB2 ib2 0 dc 7.5u
+XA2 vdda 0 vcm1 sum2 aout2 ib2 en enb opamp_pmos
 VP_INT2 tp_int2 aout2 dc 0 ac {tv}
 IP_INT2 0 tp_int2 dc 0 ac {ti}
 XN2 vdda 0 in2 sum2 tp_int2 rst rstb integrator_network rin={int2_rin} rf={int2_rf} cf={int2_cf}
@@ -156,7 +157,9 @@ XLIFT2 sum2 0 0 lift rsh={int2_rsh}
 XO2 tp_int2 o2 out_load
 
 * HALF BIAS
-* The same loops with every bias current halved, as while the bias ramps after PD release
+* The same loops with every bias current halved, as while the bias ramps after PD release. The lift
+* is off then, because it draws current only once RST_SH releases the shaper after the bias phase.
+Rlow_half low_half 0 1t
 * INT1 LOOP, HALF, LOADED BY INT2
 VFB1_half fb1_half 0 1.5
 XCD1_half fb1_half x1_half cap_cmim w=342.5u l=342.5u
@@ -165,8 +168,8 @@ XA1_half vdda 0 vcm1 sum1_half aout1_half ib1_half en enb opamp
 VP_INT1_HALF tp_int1_half aout1_half dc 0 ac {tv}
 IP_INT1_HALF 0 tp_int1_half dc 0 ac {ti}
 XN1_half vdda 0 x1_half sum1_half tp_int1_half rst rstb integrator_network rin={int1_rin} rf={int1_rf} cf={int1_cf}
-IIB1L_half vdda ib1l_half dc 2.5u
-XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb 0 en enb integrator_lifted rin={int2_rin} rf={int2_rf} cf={int2_cf} rsh={int2_rsh}
+IIB1L_half ib1l_half 0 dc 3.75u
+XL1_half vdda 0 tp_int1_half l1_half vcm1 ib1l_half rst rstb low_half en enb integrator_lifted rin={int2_rin} rf={int2_rf} cf={int2_cf} rsh={int2_rsh}
 XO1_half l1_half o1_half out_load
 
 * INT2 LOOP, HALF, DRIVEN BY INT1, LOADED BY THE OUTPUT POLE AND 20 PF
@@ -174,12 +177,12 @@ VFB2_half fb2_half 0 1.5
 XCD2_half fb2_half x2_half cap_cmim w=342.5u l=342.5u
 IIB2D_half vdda ib2d_half dc 5u
 XD2_half vdda 0 x2_half in2_half vcm1 ib2d_half rst rstb en enb integrator rin={int1_rin} rf={int1_rf} cf={int1_cf}
-IIB2_half vdda ib2_half dc 2.5u
-XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en enb opamp
+IIB2_half ib2_half 0 dc 3.75u
+XA2_half vdda 0 vcm1 sum2_half aout2_half ib2_half en enb opamp_pmos
 VP_INT2_HALF tp_int2_half aout2_half dc 0 ac {tv}
 IP_INT2_HALF 0 tp_int2_half dc 0 ac {ti}
 XN2_half vdda 0 in2_half sum2_half tp_int2_half rst rstb integrator_network rin={int2_rin} rf={int2_rf} cf={int2_cf}
-XLIFT2_half sum2_half 0 0 lift rsh={int2_rsh}
+XLIFT2_half sum2_half low_half 0 lift rsh={int2_rsh}
 XO2_half tp_int2_half o2_half out_load
 
 .control

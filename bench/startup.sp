@@ -29,8 +29,9 @@ Vka ib_ka load_ka 0
 XLka load_ka load_ka 0 0 sg13_hv_nmos w=2u l=4u
 Vint1 ib_int1 load_int1 0
 XLint1 load_int1 load_int1 0 0 sg13_hv_nmos w=10u l=2u
-Vint2 ib_int2 load_int2 0
-XLint2 load_int2 load_int2 0 0 sg13_hv_nmos w=7.5u l=2u
+* int2's current is sunk by the bias cell, so its receiver is a PMOS diode
+Vint2 load_int2 ib_int2 0
+XLint2 load_int2 load_int2 vdda vdda sg13_hv_pmos w=8u l=2u
 
 * GATE LOADS
 XGbl 0 vbl 0 0 sg13_hv_nmos w=20u l=20u

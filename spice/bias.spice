@@ -36,8 +36,12 @@ XMPE gate_active EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u    ; parks the mirror gat
 XMPA gate_active gate_active VDDA VDDA sg13_hv_pmos w=16.6u l=4u ng=2    ; 10 uA, two 5 uA units widened 4 % for the outputs at higher drain voltage
 XMPCSA IB_CSA gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
 XMPINT1 IB_INT1 gate_active VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2
-XMPINT2 IB_INT2 gate_active VDDA VDDA sg13_hv_pmos w=12u l=4u    ; 7.5 uA, int2 sinks the output pole on a 100 MeV pulse
 XCWACTIVE gate_active VSSA cparasitic c=20f
+
+* INT2 CURRENT
+* sunk straight from the IREF diode for int2's PMOS tail
+XMNINT2 int2_drain IREF VSSA VSSA sg13_hv_nmos w=36u l=4u ng=15    ; 7.5 uA, int2 sinks the output pole on a 100 MeV pulse
+XMEINT2 IB_INT2 EN int2_drain VSSA sg13_hv_nmos w=4u l=0.45u
 
 * VCM STRING
 * One string serves power-down and operation, so the held reference equals the running one.

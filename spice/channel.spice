@@ -32,7 +32,9 @@ XMXH X ENB FB VSSA sg13_hv_nmos w=1u l=0.45u
 Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=1.475k rf=3.922k cf=66.14p
 Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=1.6k rf=4k cf=64.8p rsh=7.06k
 
-XMLIFT LIFT EN VSSA VSSA sg13_hv_nmos w=80u l=0.45u ng=8    ; about 15 ohm in series with 7 kOhm
+* The lift draws its current only while the shaper runs. During the bias phase the shaper is in reset,
+* and int2's source, at half its bias, could not carry the lift as well.
+XMLIFT LIFT RSHB VSSA VSSA sg13_hv_nmos w=80u l=0.45u ng=8    ; about 15 ohm in series with 7 kOhm
 
 * OUTPUT POLE
 * 920 ohm into 37.5 pF and the 20 pF load, near 3 MHz, takes out int2's noise above the shaper band.

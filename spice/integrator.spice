@@ -1,4 +1,5 @@
 .include opamp.spice
+.include opamp_pmos.spice
 
 .subckt integrator VDDA VSSA IN OUT VCM IB RST RSTB EN ENB rin=3.75k rf=5.7k cf=57.9p
 X1 VDDA VSSA VCM SUM OUT IB EN ENB opamp
@@ -43,9 +44,10 @@ XCW3 OUT VSSA cparasitic c=60f
 
 * The resistor from SUM to LOW draws VCM/rsh through rf, which lifts the output baseline by
 * VCM rf/rsh. The lift comes from ground, so it adds no reference noise. LOW is switched to VSSA
-* while the channel runs, so the resistor carries no current in power-down.
+* while the shaper runs, so the resistor carries no current in power-down or during the bias phase.
 .subckt integrator_lifted VDDA VSSA IN OUT VCM IB RST RSTB LOW EN ENB rin=1.74k rf=4k cf=70p rsh=7.06k
-X1 VDDA VSSA VCM SUM OUT IB EN ENB opamp
+* PMOS input pair, so that the Miller capacitors see no VDDA ripple; its source carries the lift
+X1 VDDA VSSA VCM SUM OUT IB EN ENB opamp_pmos
 XN VDDA VSSA IN SUM OUT RST RSTB integrator_network rin={rin} rf={rf} cf={cf}
 XL SUM LOW VSSA lift rsh={rsh}
 .ends integrator_lifted

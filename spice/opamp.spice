@@ -36,11 +36,11 @@ XRAB IB NS VSSA rppd w=0.5u l=780u b=0                     ; 400 kOhm
 XCAB D2 NS cap_cmim w=52u l=52u                          ; 4 pF
 
 * COMPENSATION
-XRZ D2 CZ VSSA rppd w=2u l=6.7u b=0                      ; 900 ohm, near 1/(gm6 + gm of the class AB sink)
+* D2 follows VDDA, so Cc carries VDDA's ripple into OUT and the loop must take it out again. The
+* output ripple goes with the square of Cc, so Cc is the smallest that keeps the margin.
+XRZ D2 CZ VSSA rppd w=2u l=13.6u b=0                     ; 1.8 kOhm, a left-half-plane zero near the crossing
 XCC1 CZ OUT cap_cmim w=60u l=60u
-XCC2 CZ OUT cap_cmim w=60u l=60u
-XCC3 CZ OUT cap_cmim w=60u l=60u
-XCC4 CZ OUT cap_cmim w=60u l=60u                         ; 4 x 5.4 pF
+XCC2 CZ OUT cap_cmim w=60u l=60u                         ; 2 x 5.4 pF
 
 * WIRES
 XCW1 D2 VSSA cparasitic c=20f
