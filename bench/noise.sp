@@ -35,7 +35,9 @@ set num_threads=1
 * With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
 * default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
 * shaper reset closed, where every node is well posed, and each later analysis starts from it with a
-* tighter abstol.
+* tighter abstol. A 100 TOhm shunt on every node, 3000 times the VCM pseudo-resistor, moves VCM by
+* 0.5 mV and lets Newton settle at 3.0 V, where it otherwise fell back on a transient.
+option rshunt=1e14
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0
@@ -52,13 +54,6 @@ setplot noise4
 let out_noise_low_v = onoise_total
 print out_noise_low_v
 echo "$&out_noise_low_v" >> enc.txt
-tran 2n 4u
-meas tran base find v(out) at=0.95u
-* OUT falls from its baseline; 5 MeV is 1.381e6 electrons
-meas tran top min v(out) from=1u to=4u
-let peak_per_electron = (base - top) / 1.381e6
-print peak_per_electron
-echo "$&peak_per_electron" >> enc.txt
 
 * STAGE SHARES
 * ngspice's per-device summary is wrong for the kit's OSDI devices, so the split comes from the noise
@@ -84,5 +79,15 @@ let gain_out = {$gains}.g_out
 set wr_singlescale
 set wr_vecnames
 wrdata shares.dat noise_csa noise_int1 noise_int2 noise_out gain_csa gain_int1 gain_int2 gain_out
+
+* GAIN
+* last, because an operating point that starts from the pulse's tail takes gmin stepping
+tran 2n 4u
+meas tran base find v(out) at=0.95u
+* OUT falls from its baseline; 5 MeV is 1.381e6 electrons
+meas tran top min v(out) from=1u to=4u
+let peak_per_electron = (base - top) / 1.381e6
+print peak_per_electron
+echo "$&peak_per_electron" >> enc.txt
 .endc
 .end

@@ -30,7 +30,9 @@ set num_threads=1
 * With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
 * default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
 * shaper reset closed, where every node is well posed, and each later analysis starts from it with a
-* tighter abstol.
+* tighter abstol. A 100 TOhm shunt on every node, 3000 times the VCM pseudo-resistor, moves VCM by
+* 0.5 mV and lets Newton settle at 3.0 V, where it otherwise fell back on a transient.
+option rshunt=1e14
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0

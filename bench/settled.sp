@@ -27,6 +27,7 @@ Cload out 0 20p
 .control
 set num_threads=1
 * the noise bench's steps to the operating point with WAKE open
+option rshunt=1e14
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0

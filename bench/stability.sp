@@ -12,11 +12,11 @@
 
 * SHAPER NETWORKS, AS IN THE CHANNEL
 * int1's op-amp takes its bias current from a source, int2's PMOS-input op-amp from a sink
-.param int1_rin=1.475k int1_rf=3.922k int1_cf=66.14p
-.param int2_rin=1.6k int2_rf=4k int2_cf=64.8p int2_rsh=7.06k
+.param int1_rin=1.642k int1_rf=4.80k int1_cf=60.1p
+.param int2_rin=1.76k int2_rf=4k int2_cf=72.1p int2_rsh=7.06k
 
 * CR RESISTOR, INT1'S INPUT RESISTOR TO ITS VIRTUAL GROUND
-.subckt cr_load X VCM r=1.475k
+.subckt cr_load X VCM r=1.642k
 .param seg={(r/4-35)*2.006u/260}
 XR1 X R1 0 rppd w=2u l={seg} b=0
 XR2 R1 R2 0 rppd w=2u l={seg} b=0

@@ -29,8 +29,18 @@ XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the 
 XMPKB bl_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the VBL string
 XCWKEEP gate_keep VSSA cparasitic c=20f
 
+* REFERENCE FILTER
+* The IREF diode's noise, mirrored into the op-amp and CSA currents, reached OUT from 100 kHz to
+* 10 MHz. The active mirrors take their gate behind 14 MOhm and 13 pF (about 900 Hz). IREF flows in
+* power-down too, so the filter stays charged and the wake-up does not wait for it.
+XRIF1 IREF RIF1 VSSA rhigh w=0.5u l=1184u b=0
+XRIF2 RIF1 RIF2 VSSA rhigh w=0.5u l=1184u b=0
+XRIF3 RIF2 RIF3 VSSA rhigh w=0.5u l=1184u b=0
+XRIF4 RIF3 IREFF VSSA rhigh w=0.5u l=1184u b=0
+XCIF IREFF VSSA cap_cmim w=93u l=93u
+
 * ACTIVE BRANCH
-XMNA active_drain IREF VSSA VSSA sg13_hv_nmos w=48u l=4u ng=20
+XMNA active_drain IREFF VSSA VSSA sg13_hv_nmos w=48u l=4u ng=20
 XMNE gate_active EN active_drain VSSA sg13_hv_nmos w=4u l=0.45u
 XMPE gate_active EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u    ; parks the mirror gate at VDDA while EN is low
 XMPA gate_active gate_active VDDA VDDA sg13_hv_pmos w=16.6u l=4u ng=2    ; 10 uA, two 5 uA units widened 4 % for the outputs at higher drain voltage
@@ -40,7 +50,7 @@ XCWACTIVE gate_active VSSA cparasitic c=20f
 
 * INT2 CURRENT
 * sunk straight from the IREF diode for int2's PMOS tail
-XMNINT2 int2_drain IREF VSSA VSSA sg13_hv_nmos w=36u l=4u ng=15    ; 7.5 uA, int2 sinks the output pole on a 100 MeV pulse
+XMNINT2 int2_drain IREFF VSSA VSSA sg13_hv_nmos w=36u l=4u ng=15    ; 7.5 uA, int2 sinks the output pole on a 100 MeV pulse
 XMEINT2 IB_INT2 EN int2_drain VSSA sg13_hv_nmos w=4u l=0.45u
 
 * VCM STRING
@@ -115,13 +125,18 @@ XCWbltop bl_top VSSA cparasitic c=20f
 XMQlow tap_low gate_plow gate_plow tap_low sg13_hv_pmos w=20u l=0.4u
 XMQlows gate_plow IREF VSSA VSSA sg13_hv_nmos w=0.5u l=80u
 
-* one node for int1 and int2; 80 pF puts its kT/C and the string's flicker below 0.07 Hz
+* One node for int1 and int2. VCM reaches OUT with a gain of 1.6 at DC, so 160 pF keeps the string's
+* flicker below 10 Hz out of the noise band at 125 C, where the pseudo-resistor is lowest.
 XMRcm VCM gate_plow tap_low tap_low sg13_hv_pmos w=0.5u l=14u
 XMWcmP tap_low WAKEB VCM tap_low sg13_hv_pmos w=4u l=0.4u
 XCcm1 VCM VSSA cap_cmim w=115u l=115u
 XCcm2 VCM VSSA cap_cmim w=115u l=115u
 XCcm3 VCM VSSA cap_cmim w=115u l=115u
 XCcm4 VCM VSSA cap_cmim w=115u l=115u
+XCcm5 VCM VSSA cap_cmim w=115u l=115u
+XCcm6 VCM VSSA cap_cmim w=115u l=115u
+XCcm7 VCM VSSA cap_cmim w=115u l=115u
+XCcm8 VCM VSSA cap_cmim w=115u l=115u
 XCWcm VCM VSSA cparasitic c=40f
 
 .ends

@@ -29,21 +29,20 @@ XMXH X ENB FB VSSA sg13_hv_nmos w=1u l=0.45u
 * Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
 * int1's input resistor is the CR resistor, scaled with Cd. int2 drives OUT and lifts its baseline to
 * about 2.35 V, so OUT falls from there by 16.6 mV/MeV.
-Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=1.475k rf=3.922k cf=66.14p
-Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=1.6k rf=4k cf=64.8p rsh=7.06k
+Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=1.642k rf=4.80k cf=60.1p
+Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=1.76k rf=4k cf=72.1p rsh=7.06k
 
 * The lift draws its current only while the shaper runs. During the bias phase the shaper is in reset,
 * and int2's source, at half its bias, could not carry the lift as well.
 XMLIFT LIFT RSHB VSSA VSSA sg13_hv_nmos w=80u l=0.45u ng=8    ; about 15 ohm in series with 7 kOhm
 
 * OUTPUT POLE
-* 920 ohm into 37.5 pF and the 20 pF load, near 3 MHz, takes out int2's noise above the shaper band.
-* At 460 ohm and 95 pF, int2 could not sink the capacitors' current on a 100 MeV pulse.
-XRo1 S2 RO VSSA rppd w=4u l=6.82u b=0
-XRo2 RO OUT VSSA rppd w=4u l=6.82u b=0
-XCo1 OUT VSSA cap_cmim w=91.3u l=91.3u
-XCo2 OUT VSSA cap_cmim w=91.3u l=91.3u
-XCo3 OUT VSSA cap_cmim w=91.3u l=91.3u
+* 460 ohm into 95 pF and the 20 pF load, near 3 MHz, takes out int2's noise above the shaper band
+XRo S2 OUT VSSA rppd w=4u l=6.82u b=0
+XCo1 OUT VSSA cap_cmim w=125.8u l=125.8u
+XCo2 OUT VSSA cap_cmim w=125.8u l=125.8u
+XCo3 OUT VSSA cap_cmim w=125.8u l=125.8u
+XCo4 OUT VSSA cap_cmim w=125.8u l=125.8u
 
 * WIRE LOADS
 XCwfb FB VSSA cparasitic c=300f

@@ -134,10 +134,13 @@ XMghn VGHOLD ENB VSRV VSSA sg13_hv_nmos w=1u l=0.45u
 XMghp VGHOLD EN VSRV VDDA sg13_hv_pmos w=2u l=0.4u
 
 * PSEUDO-RESISTOR BIAS
-* 25 nA weak-inversion replica at VSRV; the gate pseudo-resistor is this device scaled down to about
+* 10 nA weak-inversion replica at VSRV; the gate pseudo-resistor is this device scaled down to about
 * 3 GOhm. At 55 GOhm the gate node's own leakage put 60 to 70 mV across it at 125 C and at -40 C.
-XMpq VSRV VGREP VGREP VSRV sg13_hv_pmos w=0.5u l=1u
-XMpqs VGREP IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=80u
+* The replica's shot noise reaches the gate through the pseudo-resistor's gate capacitance, so it
+* runs at 10 nA, at the current density of the earlier 25 nA replica. At 5 nA every operating point
+* needed five times the Newton steps.
+XMpq VSRV VGREP VGREP VSRV sg13_hv_pmos w=0.5u l=2.5u
+XMpqs VGREP IB_KA VSSA VSSA sg13_hv_nmos w=0.5u l=200u
 
 * MF GATE BIAS
 * replica of Mf at 25 nA from FB; VGF moves with FB, which keeps Mf and its copies alike
