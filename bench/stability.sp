@@ -12,8 +12,8 @@
 
 * SHAPER NETWORKS, AS IN THE CHANNEL
 * int1's op-amp takes its bias current from a source, int2's PMOS-input op-amp from a sink
-.param int1_rin=1.642k int1_rf=4.80k int1_cf=60.1p
-.param int2_rin=1.76k int2_rf=4k int2_cf=72.1p int2_rsh=7.06k
+.param int1_rin=1.642k int1_rf=5.04k int1_cf=57.3p
+.param int2_rin=1.848k int2_rf=4k int2_cf=72.1p int2_rsh=7.06k
 
 * CR RESISTOR, INT1'S INPUT RESISTOR TO ITS VIRTUAL GROUND
 .subckt cr_load X VCM r=1.642k

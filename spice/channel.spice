@@ -29,8 +29,8 @@ XMXH X ENB FB VSSA sg13_hv_nmos w=1u l=0.45u
 * Most of the gain sits in int1, ahead of the noisier stages; int1 also sets the channel sensitivity.
 * int1's input resistor is the CR resistor, scaled with Cd. int2 drives OUT and lifts its baseline to
 * about 2.35 V, so OUT falls from there by 16.6 mV/MeV.
-Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=1.642k rf=4.80k cf=60.1p
-Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=1.76k rf=4k cf=72.1p rsh=7.06k
+Xint1 VDDA VSSA X S1 VCM IB_INT1 RSH RSHB EN ENB integrator rin=1.642k rf=5.04k cf=57.3p
+Xint2 VDDA VSSA S1 S2 VCM IB_INT2 RSH RSHB LIFT EN ENB integrator_lifted rin=1.848k rf=4k cf=72.1p rsh=7.06k
 
 * The lift draws its current only while the shaper runs. During the bias phase the shaper is in reset,
 * and int2's source, at half its bias, could not carry the lift as well.
