@@ -1,4 +1,4 @@
-* Model fit, shaper from FB to OUT: a 10 MeV charge for the transfer, large charges for OUT's knee, 200 MeV for its clip
+* Model fit, shaper from FB to OUT: a 10 MeV charge for the transfer, large charges for OUT's knee, 200 MeV for its floor
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -31,7 +31,7 @@ Cload out 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.fb)
+save v(out) v(xdut.fb) v(xdut.vbl) v(xdut.vcm)
 
 * TRANSFER
 tran 2n 12u 0 5n
@@ -39,17 +39,22 @@ let out = v(out)
 let fb = v(xdut.fb)
 wrdata transfer.dat out fb
 
+* REFERENCES FOR THE CSA DECK
+meas tran vbl_v find v(xdut.vbl) at=5.9u
+meas tran vcm_v find v(xdut.vcm) at=5.9u
+
 * LARGE STEPS
-* OUT's peak for each charge; the first charge sets the small-signal line. 50 MeV is left out
-* because the model bench compares the model with the transistors there.
+* OUT's fall at its peak for each charge; the first charge sets the small-signal line. 50 MeV is
+* left out because the model bench compares the model with the transistors there. The charges reach
+* past FB's own limit, because at slow_hot int2's sink bends OUT only once FB is near it.
 echo "charge_mev peak_v" > out_steps.dat
-foreach charge 30 80 100 110 120
+foreach charge 30 80 100 110 120 130 140 150 170 200
   alterparam qmev = $charge
   reset
   tran 2n 8u 0 5n
   meas tran base find v(out) at=5.95u
-  meas tran top max v(out) from=6u to=8u
-  let peak = top - base
+  meas tran bottom min v(out) from=6u to=8u
+  let peak = base - bottom
   echo "$charge $&peak" >> out_steps.dat
 end
 

@@ -34,6 +34,7 @@ save v(out) v(xdut.fb)
 tran 20n 520u 0 20n
 
 * EACH PULSE
+* OUT falls from its baseline, so each peak is the baseline less OUT's minimum
 meas tran baseline find v(out) at=19.9u
 let peak_first_mv = 0
 let peak_last_mv = 0
@@ -43,9 +44,9 @@ while index < 10
   let start = 20u + index * 50u
   let stop = start + 3u
   let next = start + 49.9u
-  meas tran top max v(out) from=$&start to=$&stop
+  meas tran low min v(out) from=$&start to=$&stop
   meas tran bottom min v(xdut.fb) from=$&start to=$&next
-  let peak_mv = 1000 * (top - baseline)
+  let peak_mv = 1000 * (baseline - low)
   echo pulse $&index peak_mv $&peak_mv fb_low_v $&bottom
   if index = 0
     let peak_first_mv = peak_mv

@@ -255,17 +255,17 @@ sequencer's RTL, so its power states and wake-up follow the same counts as the m
    * - Mode (``mode``)
      - OUT in the model
    * - OFF (0): EN low (PD high or RST_N low)
-     - 1.521 V, the power-down level of the whole-circuit bench at tt
+     - 1.523 V, the power-down level of the whole-circuit bench at tt
    * - unpowered: VDDA below 2.7 V or IREF below 5 uA
      - 0 V, whatever the sequencer does
    * - Waking (1): EN high, READY low
-     - settles towards 1.428 V with 1 us while the shaper is in reset, then to the baseline with
+     - settles towards 1.553 V with 2 us while the shaper is in reset, then rises to the baseline with
        0.3 us once RST_SH is released
    * - Ready (2)
-     - baseline plus the shaped pulse
+     - the baseline, from which OUT falls by the shaped pulse
 
-During the first 3 us after EN rises the transistors' OUT rings by up to 0.45 V (channel bench, tt);
-the model gives only the envelope. The model's parameters are fitted at each corner by the ``model``
+During the first 7 us after EN rises the transistors' OUT rings by up to 0.16 V (channel bench, tt);
+the model follows only its mean. The model's parameters are fitted at each corner by the ``model``
 bench, and its defaults are the tt fit. Its shaper peak at 50 MeV against the transistors' gain bench
 at the same corner is the ``model_agreement`` row in the results above.
 
@@ -314,13 +314,13 @@ The model, with its tt parameters and twenty charges a train, puts the limit bet
      - The same, model
    * - 50 MeV
      - 0.0%
-     - -0.15%
+     - -0.13%
    * - 100 MeV
      - -0.03%
-     - -0.45%
+     - -0.37%
    * - 120 MeV
      - -1.47%
-     - -3.12%
+     - -6.46%
 
 The model compresses a deep second pulse as a whole through FB's knee, which has no time
 dependence, while on transistors the charge that the CSA holds back reaches FB later. So the model

@@ -270,8 +270,19 @@ Charge lost between model steps
 
 Shaper gain of the model
    The least-squares fit of the shaper's response put the model's gain 1.4% under the transistors'
-   10 MeV peak of the shaper deck. The gain is now set on that peak, and the time constants come from
-   the fit.
+   10 MeV peak of the shaper deck. The gain was then set on that peak through the CSA's fitted step,
+   but once OUT fell from 2.36 V that route put the model 2.3% over the transistors at slow_cold
+   (model bench), because the fitted CSA lets FB fall back more slowly over the first microsecond
+   than the transistors do. SENS_MV_MEV is now the 10 MeV pulse's own fall per MeV, and
+   the time constants come from the fit.
+
+CSA deck of the model
+   The model's CSA deck still loaded FB with int1's old 3.7 kOhm input resistor and held VBL and VCM
+   at 1.5 V, where the channel has 1.475 kOhm and references from 1.37 V (fast_cold) to 1.71 V
+   (slow_hot). With the right resistor FB overshoots into the CR for about 200 ns on large charges,
+   so the drops for FB's knee are taken from 250 ns after the charge. At slow_hot's 1.71 V the CSA's
+   step per MeV grows from 8.2 mV at 5 MeV to 8.7 mV at 50 MeV, in the deck as in the channel, and
+   the model, linear below its knees, stays 2.5% under the transistors at 50 MeV there.
 
 Singular matrix at slow_cold
    Every operating point of the model's block decks at slow_cold warns of a singular matrix before

@@ -14,7 +14,7 @@ $(RECORD_DIR)/records.toml: signoff/syltra.toml bench/records.toml
 doc/records/train_transistors.txt: $(RECORD_DIR)/records.toml bench/train.sp rtl layout
 	@mkdir -p $(dir $@)
 	@echo "# make train: bench train at tt, schematic with the extracted CSA core; ten charges 50 us apart" > $@.part
-	@echo "# charge_mev pulse peak_mv fb_low_v" >> $@.part
+	@echo "# charge_mev pulse peak_mv fb_low_v, peak_mv as OUT's fall below its baseline" >> $@.part
 	@for charge in $(TRAIN_CHARGES); do \
 	    signoff sim $< train --corner tt --samples 0 --at qmev=$$charge > $(RECORD_DIR)/train_$$charge.log 2>&1 || exit 1; \
 	    log=build/signoff/records.sim.train/spec/train/tt_qmev_$$charge.0/run.log; \

@@ -14,34 +14,33 @@ module syltra_model #(
 
     // CSA and Mf
     // Defaults are the tt fit of the model bench (signoff sim signoff/syltra.toml model --corner tt --samples 0).
-    parameter real FB_MV_MEV     = 9.703,     // FB step per MeV, magnitude
-    parameter real TAU_RISE_NS   = 9.31,
-    parameter real TAU_F_US      = 27.32,     // small-signal Mf decay, Rf Cf
-    parameter real VOV_MF_V      = 0.387,     // Mf overdrive at rest
-    parameter real SLEW_MF_V_US  = 0.0132,    // VGF's fall after a fast FB step
-    parameter real FB_LIMIT_V    = 1.461,     // FB's drop below its baseline tends to this
-    parameter real FB_KNEE_ORDER = 13.84,     // sharpness of FB's knee
+    parameter real FB_MV_MEV     = 9.709,     // FB step per MeV, magnitude
+    parameter real TAU_RISE_NS   = 9.60,
+    parameter real TAU_F_US      = 26.34,     // small-signal Mf decay, Rf Cf
+    parameter real VOV_MF_V      = 0.3986,    // Mf overdrive at rest
+    parameter real SLEW_MF_V_US  = 0.00695,   // VGF's fall after a fast FB step
+    parameter real FB_LIMIT_V    = 1.505,     // FB's drop below its baseline tends to this
+    parameter real FB_KNEE_ORDER = 20.07,     // sharpness of FB's knee
     parameter real SERVO_TAU_MS  = 60.0,      // Rp Cc, WAKE open
     parameter real WAKE_TAU_US   = 1.0,       // servo with WAKE closed
 
     // shaper
-    parameter real SENS_MV_MEV   = 16.76,     // peak at OUT per MeV, positive when OUT rises
-    parameter real TAU_D_NS      = 228.9,
-    parameter real TAU_INT_NS    = 226.9,
-    parameter real TAU_AMP_NS    = 227.0,
-    parameter real BASELINE_V    = 0.6653,
-    parameter real OUT_LIMIT_V   = 3.076,     // int2's sink: OUT's swing tends to this
-    parameter real OUT_KNEE_ORDER = 4.89,     // sharpness of OUT's knee
-    parameter real OUT_MAX_V     = 2.857,     // rail, from the 200 MeV run
-    parameter real OUT_MIN_V     = 0.0,
+    parameter real SENS_MV_MEV   = 16.50,     // OUT's fall at its peak per MeV, from the 10 MeV pulse
+    parameter real TAU_D_NS      = 164.2,
+    parameter real TAU_INT_NS    = 285.2,
+    parameter real TAU_OUT_NS    = 165.8,     // output pole, with the op-amps' own delay
+    parameter real BASELINE_V    = 2.3569,
+    parameter real OUT_LIMIT_V   = 2.343,     // int2's sink: OUT's fall tends to this
+    parameter real OUT_KNEE_ORDER = 20.47,    // sharpness of OUT's knee
+    parameter real OUT_MIN_V     = 0.0459,    // int2's sink at its floor, from the 200 MeV run
 
     // power states
     // From the whole-circuit bench at tt and 0 nA (signoff sim signoff/syltra.toml channel --corner tt
-    // --at ileak=0), after 2 ms of power-down. OUT rings by up to 0.45 V for the first 3 us after EN
-    // rises; the model gives the envelope only.
-    parameter real OUT_PD_V      = 1.521,     // OUT in power-down
-    parameter real OUT_BIAS_V    = 1.428,     // OUT once the bias is back, shaper in reset
-    parameter real BIAS_TAU_US   = 1.0,       // OUT from its power-down level to OUT_BIAS_V
+    // --at ileak=0), after 2 ms of power-down. OUT rings by up to 0.16 V for the first 7 us after EN
+    // rises; the model follows its mean only.
+    parameter real OUT_PD_V      = 1.523,     // OUT in power-down
+    parameter real OUT_BIAS_V    = 1.553,     // OUT once the bias is back, shaper in reset
+    parameter real BIAS_TAU_US   = 2.0,       // OUT from its power-down level to OUT_BIAS_V
     parameter real SETTLE_TAU_US = 0.3,       // OUT from OUT_BIAS_V to the baseline after RST_SH
     parameter real VDDA_MIN_V    = 2.7,
     parameter real IREF_MIN_A    = 5e-6
@@ -108,9 +107,9 @@ module syltra_model #(
     real fb;         // FB deviation from its baseline
     real e;          // Mf overdrive at its FB end
     real cr;         // across Cd and its Mf copies
-    real int1, int2, amp;
+    real int1, int2, pole;
     real level;      // OUT without the pulse
-    real gain;       // amp to OUT
+    real gain;       // output pole to OUT, positive as OUT falls with FB
     real fb_drop;    // how far FB is below its baseline, for the records
     logic powered;
     logic started;
@@ -119,16 +118,16 @@ module syltra_model #(
     assign fb_drop = -fb;
 
     // COMPRESSION
-    // A swing in the signal direction tends to its limit, with a knee where the small-signal line
-    // meets the limit; a swing the other way passes unchanged.
+    // A swing in the signal direction (FB's drop, OUT's fall) tends to its limit, with a knee where
+    // the small-signal line meets the limit; a swing the other way passes unchanged.
     function automatic real compress(input real swing, input real limit, input real order);
         if (swing <= 0.0) return swing;
         return swing / (1.0 + (swing / limit) ** order) ** (1.0 / order);
     endfunction
 
     // SMALL-SIGNAL PEAK
-    // The shaper gain comes from SENS_MV_MEV through the peak of these same steps for a small
-    // charge, so SENS_MV_MEV is exactly the model's peak per MeV.
+    // The shaper gain comes from SENS_MV_MEV through the fall of these same steps for a small
+    // charge, so SENS_MV_MEV is exactly the model's fall at its peak per MeV.
     function automatic real unit_peak();
         real su, sg, sfi, sfr, sfb, se, scr, s1, s2, s3, peak, out;
         su = 1e-3; sg = 0.0; sfi = 0.0; sfr = 0.0; sfb = 0.0; se = 0.0;
@@ -144,7 +143,7 @@ module syltra_model #(
             scr = -sfb + (scr + sfb) * $exp(-DT / (TAU_D_NS * 1e-9)) - DT * mf_current(scr, se) / CF;
             s1  = s1 + (sfb + scr - s1) * (1.0 - $exp(-DT / (TAU_INT_NS * 1e-9)));
             s2  = s2 + (s1 - s2) * (1.0 - $exp(-DT / (TAU_INT_NS * 1e-9)));
-            s3  = s3 + (s2 - s3) * (1.0 - $exp(-DT / (TAU_AMP_NS * 1e-9)));
+            s3  = s3 + (s2 - s3) * (1.0 - $exp(-DT / (TAU_OUT_NS * 1e-9)));
             out = -s3 / 1e-3;
             if (out > peak) peak = out;
         end
@@ -152,9 +151,9 @@ module syltra_model #(
     endfunction
 
     initial begin
-        gain = -SENS_MV_MEV / (FB_MV_MEV * unit_peak());
+        gain = SENS_MV_MEV / (FB_MV_MEV * unit_peak());
         u = 0.0; u_ref = 0.0; gate = 0.0; fb_ideal = 0.0; fb_rise = 0.0; fb = 0.0; e = VOV_MF_V;
-        cr = 0.0; int1 = 0.0; int2 = 0.0; amp = 0.0;
+        cr = 0.0; int1 = 0.0; int2 = 0.0; pole = 0.0;
         level = OUT_PD_V;
         OUT = OUT_PD_V;
         started = 1'b0;
@@ -177,14 +176,14 @@ module syltra_model #(
     end
 
     // INTEGRATION
-    real rise_step, cr_decay, int_step, amp_step, slew_step;
+    real rise_step, cr_decay, int_step, pole_step, slew_step;
     real servo_step, wake_step, bias_step, settle_step;
 
     initial begin
         rise_step   = 1.0 - $exp(-DT / (TAU_RISE_NS * 1e-9));
         cr_decay    = $exp(-DT / (TAU_D_NS * 1e-9));
         int_step    = 1.0 - $exp(-DT / (TAU_INT_NS * 1e-9));
-        amp_step    = 1.0 - $exp(-DT / (TAU_AMP_NS * 1e-9));
+        pole_step   = 1.0 - $exp(-DT / (TAU_OUT_NS * 1e-9));
         slew_step   = SLEW_MF_V_US * 1e6 * DT;
         servo_step  = 1.0 - $exp(-DT / (SERVO_TAU_MS * 1e-3));
         wake_step   = 1.0 - $exp(-DT / (WAKE_TAU_US * 1e-6));
@@ -197,7 +196,7 @@ module syltra_model #(
     end
 
     task automatic step();
-        real out;
+        real fall;
 
         // Mf's drop starts at its DC value for the leakage on IN
         if (!started) begin
@@ -229,15 +228,15 @@ module syltra_model #(
         // CR WITH POLE-ZERO COPIES OF MF
         cr = -fb + (cr + fb) * cr_decay - DT * mf_current(cr, e) / CF;
 
-        // INTEGRATORS AND AMPLIFIER POLE
+        // INTEGRATORS AND OUTPUT POLE
         if (rst_sh || !powered) begin
             int1 = 0.0;
             int2 = 0.0;
-            amp = 0.0;
+            pole = 0.0;
         end else begin
             int1 = int1 + (fb + cr - int1) * int_step;
             int2 = int2 + (int1 - int2) * int_step;
-            amp = amp + (int2 - amp) * amp_step;
+            pole = pole + (int2 - pole) * pole_step;
         end
 
         // OUT LEVEL BY POWER STATE
@@ -250,10 +249,11 @@ module syltra_model #(
         else
             level = level + (BASELINE_V - level) * settle_step;
 
-        out = level + compress(gain * amp, OUT_LIMIT_V, OUT_KNEE_ORDER);
-        if (out > OUT_MAX_V) out = OUT_MAX_V;
-        if (out < OUT_MIN_V) out = OUT_MIN_V;
-        OUT = out;
+        // OUT
+        // The fall bends at int2's sink and stops at its floor; an undershoot passes unchanged.
+        fall = compress(-gain * pole, OUT_LIMIT_V, OUT_KNEE_ORDER);
+        if (level - fall < OUT_MIN_V) fall = (level > OUT_MIN_V) ? level - OUT_MIN_V : 0.0;
+        OUT = (level - fall < VDDA) ? level - fall : VDDA;
     endtask
 
 endmodule

@@ -1,4 +1,4 @@
-// Charges from a file into the channel model, with the peak at OUT and the lowest FB for each.
+// Charges from a file into the channel model, with OUT's fall at its peak and the lowest FB for each.
 
 `timescale 1ns / 1ps
 
@@ -35,8 +35,9 @@ module model_pulses;
     always #50 clk = ~clk;
 
     // PEAK TRACKING
-    real  peak, lowest_fb;
-    always @(out) if (out > peak) peak = out;
+    // OUT falls for a charge, so its peak is its lowest level
+    real  lowest_out, lowest_fb;
+    always @(out) if (out < lowest_out) lowest_out = out;
     always @(dut.fb) if (dut.fb < lowest_fb) lowest_fb = dut.fb;
 
     // A charge is 10 ns of current, as on the transistor benches.
@@ -74,12 +75,12 @@ module model_pulses;
             end
             #(gap_us * 1e3);
             preceding = out;
-            peak = out;
+            lowest_out = out;
             lowest_fb = dut.fb;
             inject(mev);
             #(window_us * 1e3 - 10);
             $display("pulse %0d mev %.4f before_v %.6f peak_v %.6f lowest_fb_v %.6f", number, mev, preceding,
-                     peak - preceding, lowest_fb);
+                     preceding - lowest_out, lowest_fb);
             number++;
         end
         $fclose(file);

@@ -555,26 +555,25 @@ module sequencer_tb;
         rst_n = 1'b1;
     endtask
 
+    // OUT falls for a charge, so the peak is OUT's fall to its lowest level
     task automatic charge(input real mev);
-        real start, extreme, peak_mv, wanted_mv, sign;
+        real start, lowest, fall_mv, wanted_mv;
         #1000;
         start = out;
-        extreme = out;
-        sign = (model.SENS_MV_MEV < 0.0) ? -1.0 : 1.0;
+        lowest = out;
         in_current = mev * CHARGE_PER_MEV / (CHARGE_NS * 1.0e-9);
         #(CHARGE_NS);
         in_current = 0.0;
         repeat (5000) begin
             #1;
-            if (sign * (out - extreme) > 0.0)
-                extreme = out;
+            if (out < lowest)
+                lowest = out;
         end
-        peak_mv = 1.0e3 * (extreme - start);
+        fall_mv = 1.0e3 * (start - lowest);
         wanted_mv = mev * model.SENS_MV_MEV;
         model_checks++;
-        if (peak_mv - wanted_mv > PEAK_TOLERANCE * sign * wanted_mv ||
-            wanted_mv - peak_mv > PEAK_TOLERANCE * sign * wanted_mv)
-            fail($sformatf("%0.1f MeV peak is %0.2f mV, expected %0.2f mV within 5%%", mev, peak_mv, wanted_mv));
+        if (fall_mv - wanted_mv > PEAK_TOLERANCE * wanted_mv || wanted_mv - fall_mv > PEAK_TOLERANCE * wanted_mv)
+            fail($sformatf("%0.1f MeV fall is %0.2f mV, expected %0.2f mV within 5%%", mev, fall_mv, wanted_mv));
     endtask
 
     task automatic finish_bench();

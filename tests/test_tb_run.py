@@ -39,3 +39,21 @@ def test_model_without_sequencer_fails(tmp_path):
     result = run(tmp_path, model)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
+
+
+def test_rising_model_fails_its_checks(tmp_path):
+    """A model whose OUT rises for a charge is counted as failing, and the product model is not."""
+    source = (ROOT / "model" / "syltra_model.sv").read_text()
+    falling = "OUT = (level - fall < VDDA) ? level - fall : VDDA;"
+    assert source.count(falling) == 1
+    rising = tmp_path / "syltra_model.sv"
+    rising.write_text(source.replace(falling, "OUT = level + fall;"))
+    result = run(tmp_path, rising)
+    assert result.returncode == 0
+    counts = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(counts) == 1 and int(counts[0]) > 0
+    assert "MeV fall is" in result.stdout
+
+    result = run(tmp_path, ROOT / "model" / "syltra_model.sv")
+    assert result.returncode == 0
+    assert re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE) == ["0"]

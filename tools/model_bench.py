@@ -25,6 +25,8 @@ CHARGE_TIME = 6e-6
 BASELINE_BEFORE = 5.9e-6
 CSA_CHARGE_TIME = 4e-6
 CSA_BASELINE_BEFORE = 3.9e-6
+CSA_STEPS_FROM = 0.25e-6    # the CSA deck's steps start past FB's overshoot into the CR
+TRANSFER_MEV = 10.0         # qmev of the shaper deck's transfer run
 COMPARED_MEV = 50.0
 # the charges of the transistors' linearity bench, so that the two INL figures compare
 LINEARITY_MEV = (2.0, 5.0, 10.0, 20.0, 35.0, 50.0, 75.0, 100.0)
@@ -50,8 +52,10 @@ def netlist_cells(netlist):
     return names
 
 
-def inline(path, cells, pdk_root, seen):
-    """The lines of path with its project includes inlined and the listed cells left out."""
+def inline(path, cells, pdk_root, seen, values=None):
+    """The lines of path with its project includes inlined and the listed cells left out; values
+    replaces the deck's own parameters of those names."""
+    values = values or {}
     path = path.resolve()
     if path in seen:
         return []
@@ -79,11 +83,15 @@ def inline(path, cells, pdk_root, seen):
             target = (path.parent / name)
             if not target.is_file():
                 raise BenchError(f"{path}: included file {name} not found")
-            lines.extend(inline(target, cells, pdk_root, seen))
+            lines.extend(inline(target, cells, pdk_root, seen, values))
             continue
         if keyword == ".param":
             # the corner's header sets the supplies, and a later .param would win
-            kept = [field for field in fields[1:] if field.split("=")[0].lower() not in ("vdd", "vddd")]
+            kept = []
+            for field in fields[1:]:
+                name = field.split("=")[0].lower()
+                if name not in ("vdd", "vddd"):
+                    kept.append(f"{name}={values[name]:.9g}" if name in values else field)
             if not kept:
                 continue
             line = ".param " + " ".join(kept)
@@ -91,9 +99,14 @@ def inline(path, cells, pdk_root, seen):
     return lines
 
 
-def compose(deck, header, netlist, pdk_root, folder):
+def compose(deck, header, netlist, pdk_root, folder, values=None):
     deck = Path(deck)
-    body = inline(deck, netlist_cells(netlist), pdk_root, set())
+    values = {name.lower(): value for name, value in (values or {}).items()}
+    body = inline(deck, netlist_cells(netlist), pdk_root, set(), values)
+    missing = sorted(set(values) - {field.split("=")[0].lower() for line in body
+                                    if line.lower().startswith(".param") for field in line.split()[1:]})
+    if missing:
+        raise BenchError(f"{deck}: no parameter {', '.join(missing)} to set")
     title, rest = body[0], body[1:]
     text = [title, f".include {header}", f".include {netlist}"] + rest
     target = Path(folder) / deck.name
@@ -188,28 +201,35 @@ def environment():
 def fit(env, dt_ns):
     folder = Path(env["SIGNOFF_DIR"])
     write_spiceinit(folder, env["PDK_ROOT"])
-    decks = {name: compose(ROOT / "bench" / f"{name}.sp", env["SIGNOFF_HEADER"],
-                           env["SIGNOFF_NETLIST"], env["PDK_ROOT"], folder)
-             for name in ("model_csa", "model_shaper", "gain")}
+
+    def deck(name, values=None):
+        return compose(ROOT / "bench" / f"{name}.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                       env["PDK_ROOT"], folder, values)
+
+    # The channel goes first, because the CSA deck runs at the channel's own references
+    decks = {"model_shaper": deck("model_shaper"), "gain": deck("gain")}
+    shaper_log = simulate(decks["model_shaper"], folder)
+    references = {name: printed(shaper_log, name) for name in ("vbl_v", "vcm_v")}
+    decks["model_csa"] = deck("model_csa", references)
 
     csa_log = simulate(decks["model_csa"], folder)
     csa = model_fit.command_csa(argparse.Namespace(
         small=folder / "small.dat", large=folder / "large.dat", steps=folder / "fb_steps.dat",
-        drop=printed(csa_log, "mf_drop_v"), small_mev=5.0, large_mev=100.0,
+        drop=printed(csa_log, "mf_drop_v"), small_mev=5.0, large_mev=100.0, steps_from=CSA_STEPS_FROM,
         charge_time=CSA_CHARGE_TIME, baseline_before=CSA_BASELINE_BEFORE))
 
-    simulate(decks["model_shaper"], folder)
     lines = [f"{name} = {float(value)!r}" for name, value in csa.items() if name.isupper()]
     shaper = model_fit.command_shaper(argparse.Namespace(
         file=folder / "transfer.dat", params=lines, clip=folder / "clip_out.dat",
-        steps=folder / "out_steps.dat", charge_time=CHARGE_TIME, baseline_before=BASELINE_BEFORE,
-        window=5e-6, dt=dt_ns))
+        steps=folder / "out_steps.dat", mev=TRANSFER_MEV, charge_time=CHARGE_TIME,
+        baseline_before=BASELINE_BEFORE, window=5e-6, dt=dt_ns))
 
     params = {name: value for name, value in list(csa.items()) + list(shaper.items())
               if name.isupper()}
     params["DT_NS"] = dt_ns
     quality = {name: value for name, value in list(csa.items()) + list(shaper.items())
                if not name.isupper()}
+    quality.update(references)
     return params, quality, decks
 
 
@@ -218,7 +238,7 @@ def compare(env, params, decks):
     simulate(decks["gain"], folder)
     reference = measure.measure_pulse(argparse.Namespace(
         file=folder / "gain.dat", charge_time=CHARGE_TIME, baseline_before=BASELINE_BEFORE,
-        recovery=False, mev=COMPARED_MEV, polarity="rising"))
+        recovery=False, mev=COMPARED_MEV, polarity="falling"))
     text = run_model(params, folder, [(0.0, COMPARED_MEV)], ["+cold_cycles=100", "+settle_us=20"])
     model_peak = pulses(text)[0]["peak_v"]
     transistor_peak = reference["peak_v"]

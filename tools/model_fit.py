@@ -81,16 +81,17 @@ def csa_step(state, current, params, dt):
 
 
 def shaper_step(state, params, dt, y, e):
-    """One step of the CR with its Mf copies, the two integrators and the amplifiers' pole."""
+    """One step of the CR with its Mf copies, the two integrators and the output pole. The result
+    follows FB, so it falls for holes, as OUT does."""
     r0, vov, cf = params.r0(), params["VOV_MF_V"], params.cf()
     decay_d = math.exp(-dt / (params["TAU_D_NS"] * 1e-9))
     state["v"] = -y + (state["v"] + y) * decay_d - dt * mf_current(state["v"], e, r0, vov) / cf
     x = y + state["v"]
     integrate = 1.0 - math.exp(-dt / (params["TAU_INT_NS"] * 1e-9))
-    amplify = 1.0 - math.exp(-dt / (params["TAU_AMP_NS"] * 1e-9))
+    pole = 1.0 - math.exp(-dt / (params["TAU_OUT_NS"] * 1e-9))
     state["s1"] += (x - state["s1"]) * integrate
     state["s2"] += (state["s1"] - state["s2"]) * integrate
-    state["s3"] += (state["s2"] - state["s3"]) * amplify
+    state["s3"] += (state["s2"] - state["s3"]) * pole
     return state["s3"]
 
 
@@ -104,7 +105,8 @@ def csa_state(u=0.0):
 
 
 def unit_peak(params, dt):
-    """Peak of the shaper chain, per volt of CSA step, for a small charge; the model's own sum."""
+    """Fall of the shaper chain at its peak, per volt of CSA step, for a small charge; the model's
+    own sum."""
     small = 1e-3
     csa = csa_state()
     shaper = shaper_state()
@@ -118,8 +120,9 @@ def unit_peak(params, dt):
 
 
 def shaper_gain(params, dt):
-    """Gain from s3 to OUT for the sensitivity in SENS_MV_MEV."""
-    return -params["SENS_MV_MEV"] / (params["FB_MV_MEV"] * unit_peak(params, dt))
+    """Gain from s3 to OUT for the sensitivity in SENS_MV_MEV. It is positive, because OUT falls
+    with FB."""
+    return params["SENS_MV_MEV"] / (params["FB_MV_MEV"] * unit_peak(params, dt))
 
 
 # CSA FITS
@@ -225,31 +228,28 @@ def simulate_shaper(params, time, fb_deviation, dt):
 
 
 def fit_shaper(time, fb_deviation, out_deviation, mf_params, dt):
-    """TAU_D_NS, TAU_INT_NS, TAU_AMP_NS and the FB-to-OUT gain from one channel pulse."""
+    """TAU_D_NS, TAU_INT_NS and TAU_OUT_NS from one channel pulse."""
     if np.max(np.abs(out_deviation)) < 1e-3:
         raise FitError("no pulse at OUT")
+    largest = out_deviation[int(np.argmax(np.abs(out_deviation)))]
+    if largest > 0:
+        raise FitError(f"OUT rises by {largest:.4g} V after the charge, where it should fall")
 
     def residuals(values):
-        params = Params(mf_params, TAU_D_NS=values[0], TAU_INT_NS=values[1], TAU_AMP_NS=values[2])
+        params = Params(mf_params, TAU_D_NS=values[0], TAU_INT_NS=values[1], TAU_OUT_NS=values[2])
         shaped = simulate_shaper(params, time, fb_deviation, dt)
         return (values[3] * shaped - out_deviation) / np.max(np.abs(out_deviation))
 
-    guess = (250.0, 250.0, 30.0, -6.0)
+    guess = (250.0, 250.0, 50.0, 6.0)
     bounds = ([20.0, 20.0, 2.0, -100.0], [2000.0, 2000.0, 500.0, 100.0])
     result = optimize.least_squares(residuals, guess, bounds=bounds, x_scale=(100, 100, 10, 1))
     if not result.success:
         raise FitError(f"the shaper fit did not converge: {result.message}")
-    tau_d, tau_int, tau_amp, _ = result.x
+    tau_d, tau_int, tau_out, gain = result.x
+    if gain <= 0:
+        raise FitError("the fitted shaper gives no falling pulse")
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
-
-    # The gain is set on the peak, which the model is judged on, rather than on the whole shape
-    fitted = {"TAU_D_NS": tau_d, "TAU_INT_NS": tau_int, "TAU_AMP_NS": tau_amp}
-    shaped = simulate_shaper(Params(mf_params, **fitted), time, fb_deviation, dt)
-    shaped_peak = shaped[int(np.argmax(np.abs(shaped)))]
-    if shaped_peak == 0:
-        raise FitError("the fitted shaper gives no pulse")
-    gain = out_deviation[int(np.argmax(np.abs(out_deviation)))] / shaped_peak
-    return fitted, gain, rms
+    return {"TAU_D_NS": tau_d, "TAU_INT_NS": tau_int, "TAU_OUT_NS": tau_out}, rms
 
 
 # KNEE FITS
@@ -298,21 +298,26 @@ def charge_steps(params, mev, dt, stop):
         yield csa
 
 
-def csa_swings(params, charges, dt=2e-9, stop=2e-6):
-    """The twin's deepest FB drop below its baseline for each charge, in V."""
-    return np.array([max(0.0, max(-csa["y"] for csa in charge_steps(params, mev, dt, stop)))
-                     for mev in charges])
+def csa_swings(params, charges, dt=2e-9, start=0.0, stop=2e-6):
+    """The twin's deepest FB drop below its baseline for each charge, from start to stop after the
+    charge, in V."""
+    swings = []
+    for mev in charges:
+        drops = [-csa["y"] for index, csa in enumerate(charge_steps(params, mev, dt, stop))
+                 if (index + 1) * dt >= start]
+        swings.append(max([0.0] + drops))
+    return np.array(swings)
 
 
 def out_swings(params, charges, dt, stop=4e-6):
-    """The twin's OUT peak above its baseline for each charge, in V, before OUT's own compression."""
+    """The twin's OUT fall below its baseline for each charge, in V, before OUT's own compression."""
     gain = shaper_gain(params, dt)
     swings = []
     for mev in charges:
         shaper = shaper_state()
-        top = max(gain * shaper_step(shaper, params, dt, csa["y"], csa["e"])
-                  for csa in charge_steps(params, mev, dt, stop))
-        swings.append(max(0.0, top))
+        fall = max(-gain * shaper_step(shaper, params, dt, csa["y"], csa["e"])
+                   for csa in charge_steps(params, mev, dt, stop))
+        swings.append(max(0.0, fall))
     return np.array(swings)
 
 
@@ -341,7 +346,7 @@ def command_csa(args):
     mf, rms = fit_mf((time, small), (large_time, large), args.drop, step)
 
     charges, drops = read_steps(args.steps, "drop_v")
-    linear = csa_swings(Params(step, **mf, **LINEAR_FB), charges)
+    linear = csa_swings(Params(step, **mf, **LINEAR_FB), charges, start=args.steps_from)
     limit, order, knee_rms = fit_knee(linear, drops, f"{args.steps}: FB")
     figures = dict(step, **mf)
     figures["FB_LIMIT_V"] = limit
@@ -368,26 +373,33 @@ def command_shaper(args):
     for name in ("TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_MV_MEV"):
         if name not in mf_params:
             raise FitError(f"the CSA parameters lack {name}")
-    fitted, gain, rms = fit_shaper(t, table["fb"][keep] - base_fb,
-                                   table["out"][keep] - base_out, mf_params, args.dt * 1e-9)
+    if not args.mev > 0:
+        raise FitError("the charge of the pulse must be positive")
+    out_deviation = table["out"][keep] - base_out
+    fitted, rms = fit_shaper(t, table["fb"][keep] - base_fb, out_deviation, mf_params, args.dt * 1e-9)
     params = Params(mf_params, **fitted)
     params.setdefault("TAU_RISE_NS", 10.0)
     for name, value in LINEAR_FB.items():
         params.setdefault(name, value)
+
+    # The sensitivity is the pulse's own fall at its peak. Taken through the twin's CSA, it would
+    # carry that CSA's error over FB's first microsecond, 2.8% at slow_cold in the model bench.
     figures = dict(fitted)
-    figures["SENS_MV_MEV"] = -gain * params["FB_MV_MEV"] * unit_peak(params, args.dt * 1e-9)
+    figures["SENS_MV_MEV"] = -1e3 * out_deviation.min() / args.mev
     figures["BASELINE_V"] = base_out
     figures["shaper_fit_rms_pct"] = 100 * rms
     if args.clip:
-        clip = read_table(args.clip, ["time", "out"])
-        top = float(clip["out"].max())
-        if top - base_out < 0.5:
-            raise FitError(f"{args.clip}: OUT rises by {top - base_out:.3g} V only, no clip")
-        figures["OUT_MAX_V"] = top
+        clip = read_pair(args.clip, ["out"])
+        if not clip["time"][0] < args.charge_time < clip["time"][-1]:
+            raise FitError(f"{args.clip}: the charge time must lie in the record")
+        bottom = float(clip["out"][clip["time"] >= args.charge_time].min())
+        if base_out - bottom < 0.5:
+            raise FitError(f"{args.clip}: OUT falls by {base_out - bottom:.3g} V only, short of int2's floor")
+        figures["OUT_MIN_V"] = bottom
 
     # OUT'S KNEE
-    # The twin carries the fitted FB compression, so the knee here is the shaper's own. The clip run
-    # stays out of it: OUT_MAX_V is a hard rail on top of the knee.
+    # The twin carries the fitted FB compression, so the knee here is int2's sink alone. The clip run
+    # stays out of it: OUT_MIN_V is a hard floor under the knee.
     if args.steps:
         if "FB_LIMIT_V" not in mf_params or "FB_KNEE_ORDER" not in mf_params:
             raise FitError("the CSA parameters lack FB_LIMIT_V or FB_KNEE_ORDER, which OUT's knee needs")
@@ -433,7 +445,8 @@ def parser():
     csa = kinds.add_parser("csa", help="CSA step, Mf decay and FB's knee",
                            description="SMALL and LARGE have the header `time v` (FB). STEPS has "
                            "`charge_mev drop_v`, FB's deepest drop below its baseline for each "
-                           "charge, the first charge small enough to set the small-signal line. "
+                           "charge from --steps-from after it to 2 us, the first charge small "
+                           "enough to set the small-signal line. "
                            "Prints FB_MV_MEV, TAU_RISE_NS, TAU_F_US, VOV_MF_V, SLEW_MF_V_US, "
                            "FB_LIMIT_V, FB_KNEE_ORDER, csa_fit_rms_pct and fb_knee_rms_pct.")
     csa.add_argument("small")
@@ -443,22 +456,26 @@ def parser():
                      help=f"IN - FB at {LEAKAGE_OP * 1e9:.0f} nA of leakage, from the operating point")
     csa.add_argument("--small-mev", type=float, default=5.0)
     csa.add_argument("--large-mev", type=float, default=100.0)
+    csa.add_argument("--steps-from", type=float, default=0.0, metavar="T",
+                     help="the time after the charge from which STEPS takes its drops (default 0)")
     csa.add_argument("--charge-time", type=float, required=True, metavar="T")
     csa.add_argument("--baseline-before", type=float, required=True, metavar="T")
     csa.set_defaults(run=command_csa)
 
     shaper = kinds.add_parser("shaper", help="shaper from FB to OUT",
                               description="FILE has the header `time out fb` from a channel "
-                              "pulse. --params gives the CSA parameters as `NAME = value` lines. "
-                              "Prints TAU_D_NS, TAU_INT_NS, TAU_AMP_NS, SENS_MV_MEV, BASELINE_V, "
-                              "shaper_fit_rms_pct, with --clip OUT_MAX_V, and with --steps "
-                              "OUT_LIMIT_V, OUT_KNEE_ORDER and out_knee_rms_pct.")
+                              "pulse, in which OUT falls. --params gives the CSA parameters as "
+                              "`NAME = value` lines. Prints TAU_D_NS, TAU_INT_NS, TAU_OUT_NS, "
+                              "SENS_MV_MEV (OUT's fall per MeV), BASELINE_V, shaper_fit_rms_pct, "
+                              "with --clip OUT_MIN_V, and with --steps OUT_LIMIT_V, "
+                              "OUT_KNEE_ORDER and out_knee_rms_pct.")
     shaper.add_argument("file")
     shaper.add_argument("--params", type=read_params, required=True, metavar="FILE")
-    shaper.add_argument("--clip", metavar="FILE", help="channel run whose OUT reaches its clip")
+    shaper.add_argument("--clip", metavar="FILE", help="channel run whose OUT falls to int2's floor")
     shaper.add_argument("--steps", metavar="FILE",
-                        help="`charge_mev peak_v`, OUT's peak above its baseline for large charges, "
+                        help="`charge_mev peak_v`, OUT's fall below its baseline for large charges, "
                         "the first charge small enough to set the small-signal line")
+    shaper.add_argument("--mev", type=float, default=10.0, help="the charge of FILE's pulse")
     shaper.add_argument("--charge-time", type=float, required=True, metavar="T")
     shaper.add_argument("--baseline-before", type=float, required=True, metavar="T")
     shaper.add_argument("--window", type=float, default=5e-6, metavar="T")

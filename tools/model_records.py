@@ -29,8 +29,8 @@ def model_defaults():
 
 def caption(target, params):
     names = ["DT_NS", "FB_MV_MEV", "TAU_F_US", "VOV_MF_V", "SLEW_MF_V_US", "FB_LIMIT_V", "FB_KNEE_ORDER",
-             "SENS_MV_MEV", "TAU_D_NS", "TAU_INT_NS", "TAU_AMP_NS", "BASELINE_V", "OUT_LIMIT_V",
-             "OUT_KNEE_ORDER", "OUT_MAX_V"]
+             "SENS_MV_MEV", "TAU_D_NS", "TAU_INT_NS", "TAU_OUT_NS", "BASELINE_V", "OUT_LIMIT_V",
+             "OUT_KNEE_ORDER", "OUT_MIN_V"]
     values = ", ".join(f"{name}={params[name]:g}" for name in names)
     return f"`make {target}`, model/syltra_model.sv with its tt defaults: {values}"
 
@@ -72,7 +72,8 @@ def linearity(args):
         results[leakage] = (peaks, residual, figures)
 
     lines = [f"# {caption('model-linearity', params)}",
-             f"# 64 charges, each {args.gap_us:g} us after the one before; peak above the level before the charge",
+             f"# 64 charges, each {args.gap_us:g} us after the one before; OUT's fall at its peak below "
+             "the level before the charge",
              "# residual: peak less the least-squares line, in % of the line at 100 MeV"]
     for leakage in LEAKAGES:
         figures = results[leakage][2]
@@ -95,7 +96,7 @@ def linearity(args):
     axes.axhline(0.5, color="grey", linestyle=":")
     axes.axhline(-0.5, color="grey", linestyle=":")
     axes.set_xlabel("charge (MeV)")
-    axes.set_ylabel("peak less best-fit line (% FS)")
+    axes.set_ylabel("fall less best-fit line (% FS)")
     axes.set_title("Model linearity, `make model-linearity`, tt parameters", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -106,6 +107,14 @@ def linearity(args):
 
 
 # PULSE TRAIN
+
+def train_peaks(rows, baseline):
+    """OUT's fall at each peak below the settled baseline, in V, from the model's pulse lines."""
+    try:
+        return np.array([baseline - (row["before_v"] - row["peak_v"]) for row in rows])
+    except KeyError as missing:
+        raise model_bench.BenchError(f"a pulse line of the model lacks {missing}") from None
+
 
 def train(args):
     params = model_defaults()
@@ -118,7 +127,7 @@ def train(args):
         mev, folder = job
         schedule = [(0.0, mev)] + [(period - 5.0, mev)] * (args.pulses - 1)
         baseline, rows = run(folder, schedule, 0.0)
-        peaks = np.array([row["before_v"] + row["peak_v"] - baseline for row in rows])
+        peaks = train_peaks(rows, baseline)
         lowest = np.array([row["lowest_fb_v"] for row in rows])
         return peaks, lowest
 
@@ -129,8 +138,8 @@ def train(args):
     limit_margin = 1e-3
     peaks, lowest = outcomes[0]
     lines = [f"# {caption('model-train', params)}",
-             f"# {args.pulses} pulses of 100 MeV at {args.rate_hz / 1e3:g} kHz, 0 nA; peak above the "
-             "settled baseline, FB as its drop below baseline (knee limit "
+             f"# {args.pulses} pulses of 100 MeV at {args.rate_hz / 1e3:g} kHz, 0 nA; OUT's fall at its "
+             "peak below the settled baseline, FB as its drop below baseline (knee limit "
              f"-{fb_limit:.4f} V)",
              f"{'pulse':>5} {'peak_v':>10} {'peak_change_pct':>15} {'lowest_fb_v':>11}"]
     for index, (peak, fb) in enumerate(zip(peaks, lowest)):
@@ -140,16 +149,16 @@ def train(args):
     lines.append(f"# charge per pulse: lowest peak against the first, lowest FB over the train")
     lines.append(f"{'mev':>6} {'peak_change_pct':>15} {'lowest_fb_v':>11} {'limited_by':>10}")
     limit = None
-    for mev, (train_peaks, train_lowest) in zip(sweep, outcomes[1:]):
-        change = 100 * (train_peaks.min() / train_peaks[0] - 1)
+    for mev, (sweep_peaks, sweep_lowest) in zip(sweep, outcomes[1:]):
+        change = 100 * (sweep_peaks.min() / sweep_peaks[0] - 1)
         reasons = []
-        if train_lowest.min() <= -fb_limit + limit_margin:
+        if sweep_lowest.min() <= -fb_limit + limit_margin:
             reasons.append("FB at limit")
         if change < -1.0:
             reasons.append("peak drop")
         if reasons and limit is None:
             limit = (mev, " and ".join(reasons))
-        lines.append(f"{mev:6.1f} {change:15.4f} {train_lowest.min():11.6f} "
+        lines.append(f"{mev:6.1f} {change:15.4f} {sweep_lowest.min():11.6f} "
                      f"{', '.join(reasons) or '-':>10}")
     if limit is None:
         statement = f"no pile-up limit up to {sweep[-1]:g} MeV per pulse"
@@ -166,7 +175,7 @@ def train(args):
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     numbers = np.arange(len(peaks))
     top.plot(numbers, peaks, "o-", markersize=3)
-    top.set_ylabel("peak (V)")
+    top.set_ylabel("fall at the peak (V)")
     top.set_title(f"100 MeV at {args.rate_hz / 1e3:g} kHz on the model, `make model-train`", fontsize=9)
     bottom.plot(numbers, lowest, "o-", markersize=3, label="lowest FB")
     bottom.axhline(-fb_limit, color="grey", linestyle=":", label="FB knee limit")

@@ -100,17 +100,19 @@ fast corners and a 5% derate, and prints the worst setup and hold slack and the 
 contains the sequencer itself. The CSA steps FB by Q/Cf with a rise pole, and FB returns through a
 square-law Mf whose gate follows FB only at a limited slew, so a large charge recovers more slowly
 than a small one, as on transistors. The shaper is the CR with its pole-zero copies, two integrators
-and one amplifier pole. FB's drop and OUT's rise each pass through a soft knee, x / (1 + (x/L)^n)^(1/n),
-for the CSA's loss of gain near its floor and for int2's sink near 100 MeV, and OUT is clipped at its
-rails. The power-down and wake-up levels of OUT come from the whole-circuit bench at tt.
+and the output pole. OUT falls from its baseline by the shaped pulse. FB's drop and OUT's fall each
+pass through a soft knee, x / (1 + (x/L)^n)^(1/n), for the CSA's loss of gain near its floor and for
+int2's sink, and OUT stops at the sink's floor. The power-down and wake-up levels of OUT come from the
+whole-circuit bench at tt.
 
-The `model` bench fits these parameters at each corner from two block decks (`bench/model_csa.sp`
-for the CSA with its detector and differentiator, with FB's deepest drop from 50 to 200 MeV;
-`bench/model_shaper.sp` for the chain from FB to OUT, with OUT's peak from 30 to 120 MeV) through the
-extracted core, runs the model in Icarus for 50 MeV, and compares its peak with the gain bench's
-transistors at the same corner, which the fit never sees. It also prints the model's own INL over
-the linearity bench's eight charges (`model_inl_pct`). `tools/model_fit.py` holds the fits; the bench
-takes about 2 minutes a corner.
+The `model` bench fits these parameters at each corner from two block decks through the extracted
+core. `bench/model_shaper.sp` runs the chain from FB to OUT, with a 10 MeV pulse for the shape and
+the sensitivity and OUT's fall from 30 to 200 MeV for the knee. `bench/model_csa.sp` runs the CSA
+with its detector and differentiator at the references of that channel run, with FB's deepest drop
+from 50 to 200 MeV. The bench then runs the model in Icarus for 50 MeV and compares its fall with
+the gain bench's transistors at the same corner, which the fit never sees. It also prints the
+model's own INL over the linearity bench's eight charges (`model_inl_pct`). `tools/model_fit.py`
+holds the fits, and the bench takes about 3 minutes a corner.
 
 ## Results
 
