@@ -35,22 +35,26 @@ set num_threads=1
 * With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
 * default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
 * shaper reset closed, where every node is well posed, and each later analysis starts from it with a
-* tighter abstol. A 100 TOhm shunt on every node, 3000 times the VCM pseudo-resistor, moves VCM by
-* 0.5 mV and lets Newton settle at 3.0 V, where it otherwise fell back on a transient.
-option rshunt=1e14
+* tighter abstol. Newton reaches that point at every corner only with 10 TOhm from every node to
+* ground, which pulls VCM 30 mV low at 125 C, so a last step starts from there with 1 POhm, which
+* leaves VCM within 0.1 mV of its tap.
+option rshunt=1e13
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0
 alter vsh dc=0
-* the sparse solver, because KLU breaks .noise
+op
+option rshunt=1e15
+op
+* the sparse solver, because KLU breaks .noise; each noise run leaves its spectrum in the plot before
+* its total, and the plots are found by name because their numbers follow the analyses before them
 noise v(out) Iq dec 20 1 1g
-setplot noise2
 let out_noise_v = onoise_total
 print out_noise_v
 echo "$&out_noise_v" > enc.txt
-setplot noise1
+setplot previous
+set spectrum = $curplot
 noise v(out) Iq dec 20 0.1 1g
-setplot noise4
 let out_noise_low_v = onoise_total
 print out_noise_low_v
 echo "$&out_noise_low_v" >> enc.txt
@@ -59,19 +63,25 @@ echo "$&out_noise_low_v" >> enc.txt
 * ngspice's per-device summary is wrong for the kit's OSDI devices, so the split comes from the noise
 * at each stage output and the AC gain from the charge to it (tools/measure.py shares).
 noise v(xdut.fb) Iq dec 20 1 1g
+setplot previous
+set spectrum_csa = $curplot
 noise v(xdut.s1) Iq dec 20 1 1g
+setplot previous
+set spectrum_int1 = $curplot
 noise v(xdut.s2) Iq dec 20 1 1g
+setplot previous
+set spectrum_int2 = $curplot
 ac dec 20 1 1g
 set gains = $curplot
 let g_csa = mag(v(xdut.fb))
 let g_int1 = mag(v(xdut.s1))
 let g_int2 = mag(v(xdut.s2))
 let g_out = mag(v(out))
-setplot noise1
+setplot $spectrum
 let noise_out = onoise_spectrum
-let noise_csa = noise5.onoise_spectrum
-let noise_int1 = noise7.onoise_spectrum
-let noise_int2 = noise9.onoise_spectrum
+let noise_csa = {$spectrum_csa}.onoise_spectrum
+let noise_int1 = {$spectrum_int1}.onoise_spectrum
+let noise_int2 = {$spectrum_int2}.onoise_spectrum
 let gain_csa = {$gains}.g_csa
 let gain_int1 = {$gains}.g_int1
 let gain_int2 = {$gains}.g_int2

@@ -30,13 +30,17 @@ set num_threads=1
 * With WAKE open, VCM and the input gate sit behind pseudo-resistors whose currents are below the
 * default abstol, so Newton accepts VCM near 0 V. The operating point is found first with WAKE and the
 * shaper reset closed, where every node is well posed, and each later analysis starts from it with a
-* tighter abstol. A 100 TOhm shunt on every node, 3000 times the VCM pseudo-resistor, moves VCM by
-* 0.5 mV and lets Newton settle at 3.0 V, where it otherwise fell back on a transient.
-option rshunt=1e14
+* tighter abstol. Newton reaches that point at every corner only with 10 TOhm from every node to
+* ground, which pulls VCM 30 mV low at 125 C, so a last step starts from there with 1 POhm, which
+* leaves VCM within 0.1 mV of its tap.
+option rshunt=1e13
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0
 alter vsh dc=0
+op
+option rshunt=1e15
+op
 * 1 V of ripple on VDDA alone; VDDD, IREF and the detector bias stay quiet
 alter vdda acmag=1
 ac dec 40 10k 10meg

@@ -27,11 +27,13 @@ Cload out 0 20p
 .control
 set num_threads=1
 * the noise bench's steps to the operating point with WAKE open
-option rshunt=1e14
+option rshunt=1e13
 op
 option reltol=1e-3 abstol=1e-14 itl1=5000
 alter vwake dc=0
 alter vsh dc=0
+op
+option rshunt=1e15
 op
 let settled_out_v = v(out)
 let settled_fb_vbl_mv = 1000 * (v(xdut.fb) - v(xdut.vbl))
