@@ -157,9 +157,10 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
        stability point came from the transient fallback.
      - Blocks sign-off of the ENC and servo rows.
      - The gate pseudo-resistor is about 0.5 GOhm, the stability bench's second injection starts from the first operating point, and the servo has a fixed sink.
-     - stability rows have values at every corner. VBL no longer sits on a pseudo-resistor, and the noise
-       and supply benches take 5000 Newton steps with a gmin factor of 3, which solves every corner but
-       slow_cold; see the pending list.
+     - stability rows have values at every corner. VBL no longer sits on a pseudo-resistor. The noise,
+       supply and settled benches reach the point with WAKE open from one with WAKE and the shaper
+       reset closed, with 10 TOhm from every node to ground and then 1 POhm, and abstol at 1e-14
+       (failure notes, operating point with WAKE open at every corner); every corner converges.
    * - R17
      - Peaking time 935 ns at slow_hot against 950 ns.
      - Weakens margin.
@@ -186,16 +187,16 @@ are fixed, the rest are open.
        0.4 V floor, because int2 sinks about 0.3 mA into its feedback and 0.4 mA into the buffer
        resistors with a 60 uA class A sink.
      - Fails linearity (1.33% FS at fast_cold, 0.61% at tt).
-     - Open. The buffer resistors are now 6 kOhm a side (D6). With VCM from a VDDA divider int2
-       kept about 0.6 V of room at every corner and linearity was still 0.61% at fast_cold and 0.65%
-       at slow_cold (not kept), so int2's sink is not all of the error.
-     - linearity bench at every corner and both leakages (pending).
+     - Closed by the quiet-channel change: int2 drives OUT through a passive pole, and its new
+       PMOS-input op-amp sinks the falling edge with an NMOS output stage.
+     - linearity bench: 0.10% tt, 0.13% slow_hot, 0.06% slow_cold, 0.15% fast_cold (signoff sim,
+       0 nA).
    * - D2
      - The buffer op-amp's own noise reaches OUT at unity noise gain over its whole closed-loop band
        (8.3 nV/sqrt(Hz) at 10 MHz, 40 uV above 10 MHz).
      - Fails ENC at zero leakage.
-     - Open. A unity-gain band near 2 MHz, or a follower behind a pole the shaper needs.
-     - noise bench (pending).
+     - Closed: the buffer is gone and a 460 ohm, 95 pF pole after int2 ends the band near 3 MHz (R21).
+     - noise bench and ``make noise-split`` (``doc/noise.rst``).
    * - D3
      - Active power 12.08 mW at 3.3 V, 1.6 mW of it DC through the lift (214 uA) and the buffer
        resistors (280 uA).
@@ -236,3 +237,80 @@ are fixed, the rest are open.
      - Weakens margin.
      - Open.
      - linearity bench at fast_cold.
+
+
+The second review (R18 to R23) and the review of the plan's revisions (R24 to R28) are below with
+what the quiet-channel change did about each. Figures come from ``signoff sim`` of the named bench
+with the extracted core; the sign-off tables in the datasheet give every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The wake-up baseline was judged 1 ms after READY, while VCM relaxes over seconds.
+     - A locked row read as met.
+     - The channel bench's post runs the active operating point of the same channel
+       (``bench/settled.sp``, ``tools/settled.py``) and judges OUT at READY against it.
+     - ``wake_up_baseline`` at every corner (pending: VCM's kick at the bias start, issue of the
+       references).
+   * - R19
+     - The 70 nA wake-up rows ran at tt only; FB - VBL was +18 mV 1 ms after READY at slow_hot.
+     - Fails the wake-up at the highest leakage.
+     - The rows run at every corner.
+     - ``fb_at_ready_leakage``, ``fb_after_ready_leakage`` at every corner (pending where missed).
+   * - R20
+     - The references follow IREF times an absolute resistance.
+     - Fails linearity at fast_cold, no IREF tolerance.
+     - Open (references by ratio). Linearity now meets its row at fast_cold with the new output stage.
+     - linearity bench at every corner.
+   * - R21
+     - The output buffer integrated its own noise up to 50 MHz.
+     - Fails both ENC rows.
+     - int2 drives OUT, followed by 460 ohm into 95 pF and the 20 pF load; int2's PMOS source has its
+       gate filtered to VDDA.
+     - noise bench at every corner and both leakages; ``doc/noise.rst``.
+   * - R22
+     - The fold's bias networks reached the input between 10 kHz and 1 MHz.
+     - Fails both ENC rows.
+     - VCP, VBP and VBNF behind 14 MOhm of rhigh, below 1 kHz, bypassed by WAKE; the IREF diode's
+       gate for the active mirrors behind the same filter, which IREF keeps charged in power-down.
+     - ``doc/noise.rst`` (fold filters 50 to 70 e- each at tt); ``wake_up_time``, ``fb_at_ready``.
+   * - R23
+     - ``make sim`` failed on a clean clone, and the channel bench started at full supply.
+     - A command and a bench did less than they say.
+     - ``make sim`` builds what it needs; ``.param ramp=1`` after the fixture, and the bench prints
+       VDDA 100 ns into the run.
+     - own row ``supply_ramp`` (at most 0.5 V).
+   * - R24
+     - The shaper's resistors stayed at 690 e-.
+     - Fails ENC at slow_hot.
+     - Cd of forty units; int1 at about half its impedance, int2 at 55% of its input resistance and
+       half its feedback, time constants 11% longer and 15% of the gain moved into int1.
+     - ``doc/noise.rst``: CR resistor, int1 and int2 resistors together about 420 e- at tt.
+   * - R25
+     - An output stage narrowed by its own pole slews and keeps its output noise.
+     - Fails linearity.
+     - The passive pole, as proposed; int2 sinks the falling edge with an NMOS.
+     - linearity bench at every corner.
+   * - R26
+     - Ratio references alone break the fold's level tracking.
+     - Fails sensitivity and linearity at IREF 8 uA.
+     - Open, with the references.
+     - not run.
+   * - R27
+     - Degenerating the fold source does not fit at 3.0 V.
+     - Fails gain at slow_cold if chosen.
+     - The source is not degenerated. The sink is not degenerated either (departure below).
+     - gain and linearity benches at slow_cold and slow_hot.
+   * - R28
+     - A 1 kHz filter of capacitance cannot refill at wake-up.
+     - Fails ``fb_after_ready``.
+     - 14 MOhm of rhigh with 13 pF (VCP, VBNF); VBP has 52 pF behind its diode (departure below).
+     - ``fb_at_ready`` and ``fb_after_ready`` at every corner.
+

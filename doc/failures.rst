@@ -600,3 +600,79 @@ and integrating 1 Hz to 1 GHz, on the schematic until the fifth and with the ext
 What was left after the fourth attempt: reference filters with a corner well below 0.1 Hz (larger capacitors, a slower
 pseudo-resistor that still leaves a well-posed operating point), a band limit on the buffer and lower
 resistances in int2 and the buffer, and fold-current filters with a lower corner.
+
+8. The quiet channel (output pole after int2, Cd of forty units, fold filters of 14 MOhm rhigh, IREF
+   filter): 779 to 789 e- rms at tt, 982 to 999 at slow_hot, 670 at slow_cold and 672 at fast_cold,
+   1421 at slow_hot and 70 nA (noise, extracted core, signoff sim at each corner). The steps and what
+   each gave at tt are in the QUIET CHANNEL section.
+
+QUIET CHANNEL
+-------------
+
+Figures here come from ``signoff sim`` of the named bench with the extracted core, at tt unless named.
+
+int2 sinking the output pole
+   With int2 on the NMOS-input op-amp at 5 uA driving 460 ohm into 115 pF, a 100 MeV pulse read 4.5%
+   low: the class AB sink could not pull the pole's current and D2 railed (linearity 1.97% FS). A
+   7.5 uA bias fixed it (S2 within 0.3% from 10 to 100 MeV), and the PMOS-input op-amp below now
+   sinks that edge with its NMOS output stage (linearity 0.10%, 0.15% at fast_cold).
+
+Operating point with WAKE open, false solution
+   After the output stage changed, the noise bench's operating point put VCM at 2 mV and OUT at 0.23 V.
+   The pseudo-resistors' currents lie below the default abstol, so Newton accepted it. The benches now
+   solve first with WAKE and the shaper reset closed, then open them with abstol 1e-14. At slow_hot
+   and slow_cold Newton still failed from there; 10 TOhm from every node to ground makes it converge,
+   and a last solve at 1 POhm brings VCM back within 0.1 mV of its tap (it was 29 mV low at 10 TOhm).
+   The noise bench measures its gain last, since a solve from the pulse's tail took gmin stepping, and
+   it finds its plots by name, since their numbers moved with the extra solves.
+
+Replica bypass on VGREP
+   A 10 pF capacitor from VGREP to VSRV, meant to keep the replica's noise off the gate, held the
+   pseudo-resistor's gate while the gate moved on a pulse, so it conducted and a 20 MeV charge read 12%
+   low (linearity). Removed; the replica runs at 10 nA instead of 25 nA (gate pseudo-resistor's bias
+   from 172 to 125 e-). At 5 nA every operating point took five times the Newton steps.
+
+Supply rejection of the op-amps
+   Three attempts on the shaper's op-amps, with the CSA and bias on a quiet supply showing 0.004 at
+   1 MHz as the floor (psrr, scratch copies):
+
+   1. Both integrators on a PMOS-input op-amp with its 4 pF class AB capacitor: 0.014, 0.023 and
+      0.068. The class AB capacitor pins the PMOS source's gate to D2, which sits against VSSA, so
+      the source carries VDDA's ripple into OUT. Without it: 0.0013, 0.0080 and 0.0114.
+   2. The same with int1's class AB capacitor at 1 pF, or int1's source at 6 x IB: 0.022 and 0.026 at
+      1 MHz, but int1 could no longer source the CR current at the start of a pulse and the gain fell
+      to 13.2 and 11.6 mV/MeV (gain).
+   3. Kept: int1 on the NMOS-input op-amp (its PMOS output sources that current) with half its Miller
+      capacitance and a 1.8 kOhm zero resistor, because the ripple that Cc carries from D2 goes with
+      Cc squared; int2 on the PMOS-input op-amp without class AB. 0.006, 0.014 and 0.017 at tt, met at
+      slow_cold and fast_cold.
+
+   slow_hot stays at 0.063, 0.117 and 0.051, because FB itself carries 0.042 of the ripple at 400 kHz
+   there (0.005 at slow_cold). M1's drain follows VDDA at 3.7% at 125 C. A fourth attempt lowered node
+   A by 0.1 V (level shift 0.7 V), VCP by 6% and widened the source cascode: 0.135 at 400 kHz. A fifth
+   widened the fold source and lowered VCS: 0.038 at tt and no operating point at slow_hot. Neither was
+   kept. The fold's levels follow the reference corner (VBL 1.71 V at slow_hot), so the fix goes with
+   the references.
+
+PMOS load of high overdrive
+   A 16u/8u NMOS load in int2's PMOS-input op-amp, meant to cut its gm, left the mirror output below
+   its saturation voltage at M6's gate level, and the first stage lost its gain (noise, OUT 10 uV).
+   Back to 56u/8u.
+
+Fold headroom for the follower
+   The follower's sink doubled (0.72 mA for the CR current of Cd = 40 Cf), which raised its gate by
+   about 0.1 V and left the fold cascode 0.21 V at slow_hot (D 2.35 V, A 2.14 V).
+
+Keep-alive stack
+   Four stacks of four keep-alive units carried 3.3% less than one unit, so VCM fell to 1.46 V and the
+   baseline to 2.28 V. The units are 2.48 um wide.
+
+Noise steps at tt (noise bench, 0 nA)
+   - Output pole, buffer removed, N = 40, int2 at half impedance: 1486 to 1085 e- rms.
+   - Fold filters of 14 MOhm rhigh: 848.
+   - VBP on 52 pF, keep-alive stack: 811.
+   - Op-amps for supply rejection (above): 842.
+   - Replica at 10 nA, IREF filter: 825.
+   - Pole back to 460 ohm and 95 pF, 10% of the gain into int1, time constants 5% longer, VCM on
+     160 pF: 788 (slow_hot 999).
+   - Time constants 6% longer and 5% more gain in int1: 779 (slow_hot 982).

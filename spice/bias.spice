@@ -31,8 +31,9 @@ XCWKEEP gate_keep VSSA cparasitic c=20f
 
 * REFERENCE FILTER
 * The IREF diode's noise, mirrored into the op-amp and CSA currents, reached OUT from 100 kHz to
-* 10 MHz. The active mirrors take their gate behind 14 MOhm and 13 pF (about 900 Hz). IREF flows in
-* power-down too, so the filter stays charged and the wake-up does not wait for it.
+* 10 MHz. The active mirrors take their gate behind 14 MOhm and 13 pF (about 900 Hz). The mirrors'
+* gates kick the filter by 6 mV at EN, so WAKE bypasses it as it does the fold filters.
+XMWIF IREF WAKE IREFF VSSA sg13_hv_nmos w=2u l=0.45u
 XRIF1 IREF RIF1 VSSA rhigh w=0.5u l=1184u b=0
 XRIF2 RIF1 RIF2 VSSA rhigh w=0.5u l=1184u b=0
 XRIF3 RIF2 RIF3 VSSA rhigh w=0.5u l=1184u b=0
