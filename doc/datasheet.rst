@@ -3,8 +3,8 @@ Syltra datasheet
 
 Syltra is a hard macro for IHP SG13G2 that reads one silicon strip. A charge-sensitive preamplifier
 (CSA) with an NMOS input device, capacitively matched to a 32 pF strip, integrates the hole charge
-on a 4.4 pF feedback capacitor, and a CR-RC² shaper turns the step into a positive semi-gaussian pulse
-of 16.6 mV/MeV at OUT, peaking after about 700 ns. The analog channel runs from 3.0 to 3.6 V on the
+on a 4.4 pF feedback capacitor, and a CR-RC² shaper turns the step into a semi-gaussian pulse that
+falls from a baseline of about 2.36 V at OUT by 16.6 mV/MeV, peaking after about 716 ns. The analog channel runs from 3.0 to 3.6 V on the
 kit's sg13_hv MOS devices, from -40 to 125 C. A sequencer in the 1.2 V domain powers the channel
 down on PD and wakes it in a fixed sequence, and raises READY once the channel has settled.
 
@@ -13,12 +13,12 @@ down on PD and wakes it in a fixed sequence, and raises READY once the channel h
     PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
                         `-> READY
     IREF -> [bias] -> IB_*, VBL, VCM
-    IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> [buffer] -> OUT
+    IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> 460 ohm, 95 pF -> OUT
 
 
 The detector couples to the gate of the input device through a 120 pF capacitor, and a slow servo
 holds the CSA output FB at VBL (1.5 V). A long triode PMOS across the feedback capacitor gives the
-continuous reset and carries the detector leakage, and twenty copies of it across the differentiator
+continuous reset and carries the detector leakage, and forty copies of it across the differentiator
 cancel its pole. The CSA core is drawn and extracted; every figure below that involves the CSA comes
 from its extracted netlist.
 
@@ -46,8 +46,8 @@ Ports
      - detector anode (holes)
    * - OUT
      - output
-     - 0.67 V baseline at tt
-     - shaped pulse, positive, into 20 pF
+     - 2.36 V baseline at tt
+     - shaped pulse, falling from the baseline, into 20 pF
    * - IREF
      - input
      - about 0.7 V
@@ -332,11 +332,11 @@ Not run, and not met
 The rows marked pending above are not met. Their best figures and the attempts behind them are in
 ``signoff/pending`` and the failure notes:
 
-- Both ENC rows: the output buffer, the fold's bias filters and the shaper's resistors set the noise,
-  not the input device, which the flat ENC against detector capacitance shows. At slow_cold the noise
-  bench finds no operating point with WAKE open, so ENC at zero leakage has no figure there.
-- Linearity at fast_cold: with bcs resistors VCM sits at 1.37 V and int2's sink compresses at 100 MeV.
-- The 5 MeV wake-up peak at slow_hot.
+- Both ENC rows are met at tt, slow_hot and fast_cold (774, 982 and 659 e- rms at 0 nA, signoff run
+  before the IREF filter's WAKE bypass); at slow_cold the noise bench finds no operating point with
+  WAKE open, so they have no figure there.
+- The wake-up baseline and the 5 MeV wake-up peak: int2's PMOS pair kicks VCM at EN and VCM reaches
+  OUT with a DC gain of 1.57.
 - Rows of our own: the references at READY (VCM is kicked by about 24 mV at the bias start), the supply
   rejection at 400 kHz and 1 MHz, and the noise band below 1 Hz.
 

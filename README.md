@@ -1,8 +1,8 @@
 # Syltra
 
 Syltra is an open hard macro for IHP SG13G2: one charge-sensitive preamplifier and CR-RC² shaper
-channel that reads a 32 pF silicon strip collecting holes. It gives a positive semi-gaussian pulse of
-16.6 mV/MeV at OUT into 20 pF, runs from 3.0 to 3.6 V on sg13_hv MOS from -40 to 125 C, and has a
+channel that reads a 32 pF silicon strip collecting holes. OUT falls from a baseline of about 2.36 V
+(tt) in a semi-gaussian pulse of 16.6 mV/MeV into 20 pF; it runs from 3.0 to 3.6 V on sg13_hv MOS from -40 to 125 C, and has a
 power-down pin with a sequenced wake-up. Every block is transistors, the CSA core is drawn and
 extracted, and the sequencer is SystemVerilog. A real-number SystemVerilog model of the channel,
 fitted at each corner from block simulations, serves the chip's simulations, and the sequencer has
@@ -13,7 +13,7 @@ its own testbench, reset test and routed block from the stock OpenROAD flow.
  PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
                      `-> READY
  IREF -> [bias] -> IB_*, VBL, VCM (one 0.5 uA string, on in PD)
- IN -> Cc -> [csa_core M1 + csa_amp + follower] -FB-> [cr_pz] -X-> [int1] -> [int2] -> [buffer] -> OUT
+ IN -> Cc -> [csa_core M1 + csa_amp + follower] -FB-> [cr_pz] -X-> [int1] -> [int2] -> 460 ohm, 95 pF -> OUT
         `---- Cf, Mf, reset ----'    `-- servo holds FB at VBL through a pseudo-resistor to the M1 gate
 ```
 
@@ -30,11 +30,15 @@ gate is a current into a resistor to ground, and the fold source is itself casco
 finite-gain servo sets the gate through a weak-inversion pseudo-resistor of about 0.5 GOhm, so Rp·Cc is
 its only integrator. WAKE bypasses the pseudo-resistor while the sequencer wakes the channel.
 
-The differentiator is Cd = 20 Cf with twenty copies of Mf across it for pole-zero cancellation. Most
-of the shaper's gain sits in int1 (2.9), ahead of the noisier stages. int2 (2.5) lifts its output
-baseline to about 2.35 V through a resistor from its summing node to ground, which an NMOS on EN opens
-in power-down (its resistors are doubled to halve that current), and an inverting unity buffer with 6 kOhm a side and an 11 pF band limit drives OUT.
-All three stages sit on one reference, VCM, which reaches OUT with a DC gain of 0.43. A 0.5 uA
+The differentiator is Cd = 40 Cf with forty copies of Mf across it for pole-zero cancellation, and
+int1's 1.64 kOhm input resistor is the CR resistor. Most of the shaper's gain sits in int1 (3.1), ahead
+of the noisier stages. int2 (2.2) drives OUT itself through a passive pole of 460 ohm into 95 pF and
+the load, near 3 MHz, which takes out its noise above the shaper's band. int2 lifts its output
+baseline to about 2.36 V through a 7 kOhm resistor from its summing node to ground, which an NMOS on
+RST_SH's complement closes only while the shaper runs, so OUT falls from there. int1 runs on the
+NMOS-input op-amp with half the former Miller capacitance, and int2 on a PMOS-input op-amp whose NMOS
+output takes the falling edge; neither Miller capacitor carries VDDA's ripple to OUT. Both stages sit
+on one reference, VCM, which reaches OUT with a DC gain of 1.57. A 0.5 uA
 string sets VCM in power-down and in operation, behind a 30 GOhm pseudo-resistor that WAKE bypasses,
 and a second 0.5 uA string is wired straight to VBL, which reaches the gate only through the servo
 and the gate pseudo-resistor. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA
@@ -56,9 +60,9 @@ operating point.
 | lvlshift | `spice/lvlshift.spice` | 1.2 V to VDDA level shifter |
 | csa_core | `spice/csa_core.spice`, `layout/csa_core.tcl` | M1, Cc, Cf, Mf, reset switch with 20 kOhm, gate pseudo-resistor, WAKE switch |
 | csa_amp | `spice/csa_amp.spice` | cascoded fold source, ground-referenced cascode, sink, follower, servo, keeper, replicas |
-| cr_pz | `spice/cr_pz.spice` | Cd and the twenty Mf copies |
-| opamp | `spice/opamp.spice` | two-stage Miller op-amp of the integrators |
-| buffer | `spice/buffer.spice` | output op-amp for 20 pF |
+| cr_pz | `spice/cr_pz.spice` | Cd and the forty Mf copies |
+| opamp | `spice/opamp.spice` | NMOS-input two-stage Miller op-amp of int1 |
+| opamp_pmos | `spice/opamp_pmos.spice` | PMOS-input two-stage Miller op-amp of int2, which drives OUT |
 | sequencer | `rtl/sequencer.sv` | power-up and wake-up sequence on a 10 MHz clock |
 
 Parents: `spice/csa.spice`, `spice/integrator.spice`, `spice/channel.spice` and `spice/syltra.spice`
@@ -116,66 +120,27 @@ holds the fits, and the bench takes about 3 minutes a corner.
 
 ## Results
 
-Figures are from `signoff run signoff/syltra.toml` in `.ci/run` on a clean clone of 6df5a7f, at tt
-(3.3 V, 27 C) and at the worst of the four corners (slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs,
-3.6 V, -40 C). Every bench simulates the extracted CSA core and the other blocks' schematics. Rows
-not met at every corner are listed in `signoff/pending` with their worst figure.
+Figures are from `signoff run signoff/syltra.toml` (`make signoff`) on main at the commit before the
+IREF filter got its WAKE bypass, at tt (3.3 V, 27 C) and at the worst of the four corners (slow_hot:
+ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs, 3.6 V, -40 C). Every bench
+simulates the extracted CSA core and the other blocks' schematics. Rows not met at every corner are in
+`signoff/pending` with their worst figure. The output noise by source is in `doc/noise.rst`
+(`make noise-split`); the committed table comes from the design before the output stage changed, and
+the failure notes give the split's steps on the present one.
 
 | Row | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| Sensitivity, ten mismatch samples | 16.1 to 17.1 mV/MeV | 16.51 to 16.68 | (tt only) | gain | met |
-| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.73 | 15.11 at slow_hot, 18.54 at fast_cold | channel | met |
-| Peaking time | 500 to 950 ns | 696 | 558 at fast_cold, 873 at slow_hot | gain | met |
-| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.37 | 0.88 at fast_cold | linearity | pending |
-| ENC at 0 nA | at most 1000 e- rms | 1486 | 1773 at slow_hot, no operating point at slow_cold | noise | pending |
-| ENC at 70 nA | at most 1500 e- rms | 1593 | 2051 at slow_hot | noise | pending |
-| Wake-up time | at most 20 us | 18.40 | 18.40 | channel | met |
-| Wake-up baseline | at most 10 mV | 0.18 | 1.18 at slow_hot | channel | met |
-| Wake-up peak, 5 MeV | at most 1% | 0.81 | 1.12 at slow_hot | channel | pending |
-| Active power, 3.3 V | at most 12 mW | 11.78 | (tt only) | channel | met |
-| Power-down current, 3.6 V, 125 C | at most 5 uA | 4.28 | 4.34 at fast_cold | pd | met |
-| CSA phase margin, 0 and 32 pF | at least 55 deg | 73.1 | 71.7 at slow_cold | stability | met |
-| CSA phase margin in reset | at least 55 deg | 70.6 | 69.7 at slow_hot | stability | met |
-| Servo phase margin, WAKE open | at least 55 deg | 90.2 | 90.1 at slow_cold | stability | met |
-| int1, int2, buffer phase margins | at least 55 deg | 77.3, 88.7, 117 | 75.5 and 87.6 at slow_hot, 113.5 at fast_cold | stability | met |
-| Model against transistors, 50 MeV peak | at most 3% | 0.92 | 2.16 at slow_cold | model | met |
-| Sequencer testbench, failed checks | 0 | 0 | (one run) | sequencer | met |
-| Sequencer reset test, unknown outputs | 0 | 0 | (one run) | sequencer | met |
-| Sequencer slack, slow and fast, 5% derate | at least 0 ns | setup 59.22, hold 0.146 | (one run) | flow | met |
-| Sequencer routing violations | 0 | 0 | (one run) | flow | met |
-| Bias start-up | at most 5 us | 0.11 | 0.13 at slow_hot | startup | met |
-| Core input noise at 500 kHz (extracted core alone) | at most 1.5 nV/sqrt(Hz) | 0.84 | 1.08 at slow_hot | core_noise | met |
-| CSA core area (stretch) | reported | 154,136 um² | | lvs | reported |
-| CSA rise, 5 MeV (stretch) | at most 20 ns | 19.8 | 23.0 at slow_hot | csa_step | not met |
-| FB - VBL at READY and 1 ms later, 2 ms power-down (own, R12) | within 10 mV | 0.6 and 5.4 | -8.0 at slow_cold, 9.1 at fast_cold | channel | met |
-| The same at 70 nA (own, R12) | within 10 mV | 1.8 and 9.0 | (tt only) | channel | met |
-| References at READY against power-down (own, R13) | at most 2 mV | 23.9 | 25.2 at fast_cold | channel | pending |
-| FB - VBL, ten mismatch samples (own) | within 50 mV | -4.3 to 2.8 | (tt only) | gain | met |
-| OUT baseline, ten mismatch samples (own) | 0.45 to 0.77 V | 0.631 to 0.700 | (tt only) | gain | met |
-| Op-amp margins at half bias (own, R14) | at least 45 deg | 67.7, 92.4, 99.7 | 65.8, 90.3, 93.2 at fast_cold | stability | met |
-| Servo margins, WAKE closed, WAKE and reset closed, 70 nA (own) | at least 55 deg | | 65.0, 97.1, 90.1 | stability | met |
-| FB recovery after 100 MeV (own, R8) | at most 250 us | 117 | 148 at slow_hot | csa_step | met |
-| VDDA to OUT at 100 kHz, 400 kHz, 1 MHz (own, R11) | at most 0.030 | 0.0013, 0.033, 0.062 | 0.032, 0.082, 0.099 at slow_hot, no operating point at slow_cold | psrr | pending |
-| Noise band change, 0.1 Hz start (own, R5) | at most 1% | 4.0 | 17.7 at slow_hot, no operating point at slow_cold | noise | pending |
-| CSA closed-loop peaking, 0 and 32 pF (own, R9) | at most 1 dB | 0.00 | 0.002 at slow_hot | stability | met |
-
-The csa_core configuration passes DRC (the kit's KLayout deck), LVS (35 devices, 12 ports) and
-extraction, and meets its own row at every corner (`signoff run signoff/csa_core.toml`, SIGNOFF PASS).
-The crossing runs in `doc/crossings.rst` (ss with bcs passives, ff with wcs, ff at 125 C and 3.0 V) keep
-every loop at 65 degrees or more and the sensitivity within 15.4 to 18.3 mV/MeV; ENC misses there as
-at the main corners; there, too, the noise bench finds no operating point at ss with bcs passives and
-70 nA.
-
-![Wake-up after 2 ms of power-down at tt](doc/channel_tt.png)
-
-The whole-circuit bench at tt (schematic with the extracted core), from 10 us before the PD release
-after 2 ms of power-down: OUT moves as the bias returns, READY rises 18.4 us after the release, and
-charges of 5 and 50 MeV follow (the settled 5 MeV charge comes 470 us later, outside the window).
-
-![50 MeV shaper pulse at the four corners](doc/pulse_corners.png)
-
-The 50 MeV pulse of the gain bench at the four corners (schematic with the extracted core). The plots
-are made by `tools/plot_out.py` and `tools/plot_pulses.py` from the runs' data.
+| ENC, 0 nA | at most 1000 e- rms | 774 | 982 at slow_hot, none at slow_cold | noise | pending |
+| ENC, 70 nA | at most 1500 e- rms | 977 | 1429 at slow_hot, none at slow_cold | noise | pending |
+| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.75 | 15.35 at slow_hot, 18.42 at fast_cold | channel | met |
+| Peaking time | 500 to 950 ns | 716 | 578 at fast_cold, 888 at slow_hot | gain | met |
+| Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.10 | 0.15 at fast_cold | linearity | met |
+| Supply rejection, 100 kHz to 1 MHz | at most 0.030 | 0.017 | 0.115 at slow_hot | psrr | pending |
+| Wake-up peak | at most 1% | 1.37 | 2.29 at slow_hot | channel | pending |
+| Wake-up baseline, against the settled channel | at most 10 mV | 35 | 90 at slow_hot | channel | pending |
+| Active power | at most 12 mW | 12.01 (11.84 with the IREF filter bypassed, review F2) | (tt only) | channel | met since |
+| Power-down current, 3.6 V, 125 C | at most 5 uA | | 4.40 | pd | met |
+| Model against transistors, 50 MeV | at most 3% | 0.88 | 2.12 at slow_hot | model | met |
 
 ## Use
 
