@@ -314,3 +314,70 @@ with the extracted core; the sign-off tables in the datasheet give every corner.
      - 14 MOhm of rhigh with 13 pF (VCP, VBNF); VBP has 52 pF behind its diode (departure below).
      - ``fb_at_ready`` and ``fb_after_ready`` at every corner.
 
+
+The quiet-channel change departs from the plan's revisions in int2's op-amp (PMOS input), int1's
+Miller capacitance, the lift switch, VBP's 52 pF and the undegenerated fold sink. One reviewer who had
+no part in it read the specification, the plan and the change and ran the benches on it (signoff sim,
+extracted core, at fff696e). The undegenerated sink, the lift on RSH's complement and int1's halved
+Miller capacitance held; the findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 32 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - int2's PMOS tail jumps at EN and its pair kicks VCM (+33 mV at tt, +122 mV at slow_hot); the
+       tap's 3 MOhm leaves it, and VCM reaches OUT with a gain of 1.57. Baseline 46 to 93 mV off the
+       settled channel.
+     - Fails ``wake_up_baseline``.
+     - Open, with the references (pending).
+     - channel bench at every corner.
+   * - F2
+     - The IREF filter is kicked by 6 mV at EN and relaxes over 0.18 ms, so every current is 7% high
+       at READY: power 12.015 mW, ``fb_after_ready`` 11.0 mV at tt.
+     - Fails ``active_power``.
+     - WAKE bypasses the filter (11.84 mW and 9.4 mV at tt in the reviewer's trial).
+     - channel bench ``power_mw``, ``fb_after_ready``.
+   * - F3
+     - VBP's 52 pF fills in 5 to 10 us through its 20 uA sink, so VCPF still rises when WAKE opens.
+     - Weakens ``fb_after_ready``.
+     - Open (pending with ``fb_after_ready``).
+     - channel bench at slow_hot.
+   * - F4
+     - The 0.72 mA follower sink raises the follower's gate by 52 mV and leaves the fold cascode
+       0.21 V at slow_hot; FB carries 0.042 of VDDA's ripple there (0.017 with 0.4 mA).
+     - Fails supply rejection at slow_hot.
+     - Open: a wider follower or a class AB sink (pending).
+     - psrr bench at slow_hot.
+   * - F5
+     - A 100 TOhm shunt moved VCM by 43 mV at fast_cold, and slow_cold finds no operating point.
+     - Figures measured wrongly or missing.
+     - The last solve is at 1 POhm (VCM within 0.1 mV of its tap); slow_cold is pending.
+     - noise, psrr and settled benches.
+   * - F6
+     - Noise from 0.1 to 1 Hz is all VCM's, 52% band change at slow_hot.
+     - Fails ``noise_band``; ENC at slow_hot depends on the 1 Hz limit.
+     - Open (pending).
+     - noise bench ``band_change_pct``.
+   * - F7
+     - The 5 MeV wake-up peak misses at every corner (1.04 to 2.29%).
+     - Fails ``wake_up_peak``.
+     - Open (pending); F2's bypass takes part of it at tt.
+     - channel bench.
+   * - F8
+     - int2's class A source leaves 88 uA after the lift, so OUT's return after 100 MeV lags by up to
+       6.8%; the peak is not affected.
+     - Weakens margin.
+     - Open.
+     - linearity bench (met).
+   * - F9
+     - The half-bias loops run in integrating mode, while the bias ramps with the shaper in reset;
+       in reset int2 keeps 60.8 to 71 degrees.
+     - Test gap.
+     - Open.
+     - the reviewer's reset-mode deck (not in the bench).
