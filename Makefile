@@ -13,6 +13,7 @@ include mk/tb.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/noise.mk
+include mk/gates.mk
 
 # CHANNEL AT TT
 sim: rtl layout
@@ -26,7 +27,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout gates
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "==== signoff/pending"
 	@cat signoff/pending
