@@ -24,7 +24,7 @@ XMNK4b keep4a IREF keep4b VSSA sg13_hv_nmos w=2.48u l=4u
 XMNK4c keep4b IREF keep4c VSSA sg13_hv_nmos w=2.48u l=4u
 XMNK4d keep4c IREF VSSA VSSA sg13_hv_nmos w=2.48u l=4u
 XMPK gate_keep gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u
-XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=40u l=20u ng=2    ; 1 uA
+XMPKA IB_KA gate_keep VDDA VDDA sg13_hv_pmos w=10u l=20u    ; 0.25 uA
 XMPKS tap_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the string
 XMPKB bl_top gate_keep VDDA VDDA sg13_hv_pmos w=20u l=20u    ; 0.5 uA into the VBL string
 XCWKEEP gate_keep VSSA cparasitic c=20f

@@ -110,8 +110,13 @@ XMsdsw SDS EN VSSA VSSA sg13_hv_nmos w=100u l=0.45u ng=10
 XMpdp3 SP EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u
 
 * KEEP-ALIVE BIAS
-* IB_KA of 1 uA stays on in power-down
-XMka IB_KA IB_KA VSSA VSSA sg13_hv_nmos w=1u l=4u
+* IB_KA of 0.25 uA stays on in power-down. The diode is four units of XMkt's size in series, which
+* holds the gate within 2 mV of one unit at 1 uA. A single 1u/16u device sat up to 17 mV higher at
+* -40 C and raised every mirrored current by up to 12 %.
+XMka1 IB_KA IB_KA KA1 VSSA sg13_hv_nmos w=1u l=4u
+XMka2 KA1 IB_KA KA2 VSSA sg13_hv_nmos w=1u l=4u
+XMka3 KA2 IB_KA KA3 VSSA sg13_hv_nmos w=1u l=4u
+XMka4 KA3 IB_KA VSSA VSSA sg13_hv_nmos w=1u l=4u
 
 * KEEPER
 * 1 uA follower of VBL on FB, sinks the leakage in power-down, and IN follows FB through Mf. The
