@@ -12,7 +12,7 @@
 * BIAS AND CONTROLS
 * the bias cell's currents and references, from sources; WAKE closed for the first microsecond
 Ibcsa vdda ibcsa dc 10u
-Ibka vdda ibka dc 1u
+Ibka vdda ibka dc 0.25u
 Vbl vbl 0 1.5
 Vcm vcm 0 1.5
 Ven en 0 {vdd}

@@ -14,7 +14,7 @@
 * BIAS AND CONTROLS
 * the bias cell's currents and references from sources, as in the CSA step bench
 Ibcsa vdda ibcsa dc 10u
-Ibka vdda ibka dc 1u
+Ibka vdda ibka dc 0.25u
 Vbl vbl 0 {vbl_v}
 Vcm vcm 0 {vcm_v}
 Ven en 0 {vdd}

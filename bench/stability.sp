@@ -59,7 +59,7 @@ Vrstb_csa rstb_csa 0 {vdd}
 Vwake_csa wake_csa 0 0
 Vwakeb_csa wakeb_csa 0 {vdd}
 Ibcsa_csa vdda ibcsa_csa dc 10u
-Ibka_csa vdda ibka_csa dc 1u
+Ibka_csa vdda ibka_csa dc 0.25u
 Xcore_csa vdda 0 in_csa d_csa tp_csa vgf_csa srv_csa vgrep_csa rst_csa rstb_csa wake_csa wakeb_csa csa_core
 Xamp_csa vdda 0 d_csa aout_csa tp_csa srv_csa vgf_csa vgrep_csa vbl ibcsa_csa ibka_csa en enb wake_csa wakeb_csa csa_amp
 VP_CSA tp_csa aout_csa dc 0 ac {tv}
@@ -75,7 +75,7 @@ Vrstb_csa_reset rstb_csa_reset 0 0
 Vwake_csa_reset wake_csa_reset 0 0
 Vwakeb_csa_reset wakeb_csa_reset 0 {vdd}
 Ibcsa_csa_reset vdda ibcsa_csa_reset dc 10u
-Ibka_csa_reset vdda ibka_csa_reset dc 1u
+Ibka_csa_reset vdda ibka_csa_reset dc 0.25u
 Xcore_csa_reset vdda 0 in_csa_reset d_csa_reset tp_csa_reset vgf_csa_reset srv_csa_reset vgrep_csa_reset rst_csa_reset rstb_csa_reset wake_csa_reset wakeb_csa_reset csa_core
 Xamp_csa_reset vdda 0 d_csa_reset aout_csa_reset tp_csa_reset srv_csa_reset vgf_csa_reset vgrep_csa_reset vbl ibcsa_csa_reset ibka_csa_reset en enb wake_csa_reset wakeb_csa_reset csa_amp
 VP_CSA_RESET tp_csa_reset aout_csa_reset dc 0 ac {tv}
@@ -91,7 +91,7 @@ Vrstb_servo rstb_servo 0 {vdd}
 Vwake_servo wake_servo 0 0
 Vwakeb_servo wakeb_servo 0 {vdd}
 Ibcsa_servo vdda ibcsa_servo dc 10u
-Ibka_servo vdda ibka_servo dc 1u
+Ibka_servo vdda ibka_servo dc 0.25u
 Xcore_servo vdda 0 in_servo d_servo fb_servo vgf_servo tp_servo vgrep_servo rst_servo rstb_servo wake_servo wakeb_servo csa_core
 Xamp_servo vdda 0 d_servo fb_servo fb_servo srv_servo vgf_servo vgrep_servo vbl ibcsa_servo ibka_servo en enb wake_servo wakeb_servo csa_amp
 VP_SERVO tp_servo srv_servo dc 0 ac {tv}
@@ -107,7 +107,7 @@ Vrstb_servo_wake rstb_servo_wake 0 {vdd}
 Vwake_servo_wake wake_servo_wake 0 {vdd}
 Vwakeb_servo_wake wakeb_servo_wake 0 0
 Ibcsa_servo_wake vdda ibcsa_servo_wake dc 10u
-Ibka_servo_wake vdda ibka_servo_wake dc 1u
+Ibka_servo_wake vdda ibka_servo_wake dc 0.25u
 Xcore_servo_wake vdda 0 in_servo_wake d_servo_wake fb_servo_wake vgf_servo_wake tp_servo_wake vgrep_servo_wake rst_servo_wake rstb_servo_wake wake_servo_wake wakeb_servo_wake csa_core
 Xamp_servo_wake vdda 0 d_servo_wake fb_servo_wake fb_servo_wake srv_servo_wake vgf_servo_wake vgrep_servo_wake vbl ibcsa_servo_wake ibka_servo_wake en enb wake_servo_wake wakeb_servo_wake csa_amp
 VP_SERVO_WAKE tp_servo_wake srv_servo_wake dc 0 ac {tv}
@@ -123,7 +123,7 @@ Vrstb_servo_wake_reset rstb_servo_wake_reset 0 0
 Vwake_servo_wake_reset wake_servo_wake_reset 0 {vdd}
 Vwakeb_servo_wake_reset wakeb_servo_wake_reset 0 0
 Ibcsa_servo_wake_reset vdda ibcsa_servo_wake_reset dc 10u
-Ibka_servo_wake_reset vdda ibka_servo_wake_reset dc 1u
+Ibka_servo_wake_reset vdda ibka_servo_wake_reset dc 0.25u
 Xcore_servo_wake_reset vdda 0 in_servo_wake_reset d_servo_wake_reset fb_servo_wake_reset vgf_servo_wake_reset tp_servo_wake_reset vgrep_servo_wake_reset rst_servo_wake_reset rstb_servo_wake_reset wake_servo_wake_reset wakeb_servo_wake_reset csa_core
 Xamp_servo_wake_reset vdda 0 d_servo_wake_reset fb_servo_wake_reset fb_servo_wake_reset srv_servo_wake_reset vgf_servo_wake_reset vgrep_servo_wake_reset vbl ibcsa_servo_wake_reset ibka_servo_wake_reset en enb wake_servo_wake_reset wakeb_servo_wake_reset csa_amp
 VP_SERVO_WAKE_RESET tp_servo_wake_reset srv_servo_wake_reset dc 0 ac {tv}

@@ -26,7 +26,10 @@ Xbias vdda 0 iref en enb wake wakeb ib_csa ib_ka ib_int1 ib_int2 vbl vcm bias
 Vcsa ib_csa load_csa 0
 XLcsa load_csa load_csa 0 0 sg13_hv_nmos w=10u l=2u
 Vka ib_ka load_ka 0
-XLka load_ka load_ka 0 0 sg13_hv_nmos w=2u l=4u
+XLka1 load_ka load_ka ka1 0 sg13_hv_nmos w=1u l=4u
+XLka2 ka1 load_ka ka2 0 sg13_hv_nmos w=1u l=4u
+XLka3 ka2 load_ka ka3 0 sg13_hv_nmos w=1u l=4u
+XLka4 ka3 load_ka 0 0 sg13_hv_nmos w=1u l=4u
 Vint1 ib_int1 load_int1 0
 XLint1 load_int1 load_int1 0 0 sg13_hv_nmos w=10u l=2u
 * int2's current is sunk by the bias cell, so its receiver is a PMOS diode
