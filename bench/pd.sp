@@ -1,10 +1,12 @@
-* Power-down supply current: the channel and the sequencer's routed cells with PD asserted, VDDA and VDDD, from a transient
+* Power-down supply current: the channel and the sequencer's routed cells on their supplies with PD asserted, VDDA and VDDD, from a transient
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../build/gates/sequencer_gates.spice
+.include ../build/gates/sequencer_core.spice
+.include ../build/gates/sequencer_always_on.spice
+.include ../spice/sequencer_gates.spice
 .param vdd=3.3 vddd=1.2 ileak=0 cdet=32p
 
 .include fixture.inc
@@ -25,7 +27,7 @@ Cload out 0 20p
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.x) v(xdut.fb) v(xdut.vcm) v(en) v(wake) v(rst_sh) v(ready)
+save i(vdda) i(vddd) v(xseq.vdds) v(xdut.x) v(xdut.fb) v(xdut.vcm) v(en) v(wake) v(rst_sh) v(ready)
 * the keep-alive string charges the reference filters and the op-amp inputs for about 100 us
 tran 10n 1m 0 1u uic
 
@@ -42,6 +44,7 @@ meas tran en_pd_v avg v(en) from=800u to=1m
 meas tran wake_pd_v avg v(wake) from=800u to=1m
 meas tran rst_sh_pd_v avg v(rst_sh) from=800u to=1m
 meas tran ready_pd_v avg v(ready) from=800u to=1m
+meas tran vdds_pd_v avg v(xseq.vdds) from=800u to=1m
 
 * X HELD AT ITS OPERATING LEVEL
 meas tran x_pd_v avg v(xdut.x) from=800u to=1m

@@ -676,3 +676,43 @@ Noise steps at tt (noise bench, 0 nA)
    - Pole back to 460 ohm and 95 pF, 10% of the gain into int1, time constants 5% longer, VCM on
      160 pF: 788 (slow_hot 999).
    - Time constants 6% longer and 5% more gain in int1: 779 (slow_hot 982).
+
+POWER-DOWN CURRENT
+------------------
+
+Figures here come from ``signoff sim`` of the named bench, with the CSA core extracted and the
+sequencer's routed cells from the kit's cell netlist. The pd bench runs at 3.6 V and 125 C, the
+switch bench at each corner's own supply and temperature.
+
+Sequencer leakage not counted
+   The power-down bench read VDDA alone, and every transistor bench ran the sequencer as a
+   co-simulated model that draws nothing from VDDD. With the routed block's 202 cells on VDDD the
+   macro drew 9.90 uA at fast_cold (VDDA 4.40, VDDD 5.50) and 5.35 uA at tt (4.33 and 1.03), against
+   5 uA (pd). A 2-input gate leaks 5 to 30 nA at ff and 125 C and a flop 70 to 90 nA, so no smaller
+   logic would fit. The counting core now sits on a switched rail behind a thick-oxide PMOS header
+   on PD, a 17-cell always-on block keeps the release synchroniser and the cold-start flag and holds
+   the outputs at their reset levels, and IB_KA runs at 0.25 uA with a four-unit diode that keeps its
+   gate, so every keep-alive current stays. The row reads 4.17 uA at fast_cold (VDDA 3.59, VDDD 0.58).
+
+Power-down bench at full supply
+   The bench set ``ramp=1`` before it included the fixture, whose ``ramp=0`` then started the supplies
+   at full value. The bench now sets it after the fixture, as the channel bench does.
+
+Clock tree of the always-on block
+   The flow gave the always-on block's three flops a two-level tree of sg13g2_buf_4 and a dummy load,
+   about 0.19 uA at ff and 125 C by the cells' own leakage, and would have buffered its ports. Its
+   clock tree now takes sg13g2_buf_1 with no dummy load and its ports have no buffers. Routed, with
+   one delay cell from hold repair, the block leaks 0.48 uA at ff, 125 C and 1.32 V (a scratch deck of
+   the block alone with PD asserted).
+
+Rail droop at the clock edges
+   A 200 um header with 9 pF of 10 um long MOS gate let VDDS dip 4.8% at each clock edge (switch, tt),
+   because the long gate's channel could not charge within the edge. A 400 um header and 19 pF of
+   2 um long gate hold the dip to 2.4 to 3.0% at every corner.
+
+Switched-sequencer bench
+   Started from an operating point with PD asserted, the core's floating nodes gave none at slow_cold,
+   and the transient fallback ran for minutes. Started from zero with uic, ngspice's step control
+   stalled as the rail came up, on the kit buffers that drove RST_N, PD and CLK and at a relative
+   tolerance of 1e-3. The bench drives the inputs through 200 ohm and keeps the configuration's
+   tolerance of 1e-4 (2 minutes a corner).

@@ -3,7 +3,7 @@
 # One target a bench, so `make -j3 crossings` runs benches side by side and each bench's corners in turn.
 CROSSING_DIR := build/crossings
 CROSSING_CORNERS := ss_bcs ff_wcs ff_hot_low
-CROSSING_BENCHES := startup csa_step stability gain pd noise
+CROSSING_BENCHES := startup csa_step stability gain pd noise switch
 
 .PHONY: crossings
 crossings: $(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.txt)
@@ -13,7 +13,7 @@ $(CROSSING_DIR)/crossings.toml: signoff/syltra.toml bench/crossings.toml
 	@mkdir -p $(dir $@)
 	cat $^ > $@
 
-$(CROSSING_DIR)/%.txt: $(CROSSING_DIR)/crossings.toml rtl
+$(CROSSING_DIR)/%.txt: $(CROSSING_DIR)/crossings.toml rtl gates
 	@rm -f $@.part
 	@for corner in $(CROSSING_CORNERS); do \
 	    echo "==== $* at $$corner" >> $@.part; \

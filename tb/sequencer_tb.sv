@@ -362,7 +362,7 @@ module sequencer_limit_run #(
         .WAKE_CYCLES(WAKE_CYCLES), .SHAPER_CYCLES(SHAPER_CYCLES)
     ) monitor (
         .clk(clock), .rst_n(rst_n), .pd(pd), .en(en), .rst_csa(rst_csa), .wake(wake), .rst_sh(rst_sh),
-        .ready(ready), .state(seq.state), .init_pending(seq.init_pending)
+        .ready(ready), .state(seq.core.state), .init_pending(seq.init_pending)
     );
 
     // the clock stops in READY once the run is over, as the sequencer allows
@@ -452,7 +452,7 @@ module sequencer_tb;
     ) monitor (
         .clk(clk), .rst_n(rst_n), .pd(pd), .en(model.seq.en), .rst_csa(model.seq.rst_csa),
         .wake(model.seq.wake), .rst_sh(model.seq.rst_sh), .ready(model.seq.ready),
-        .state(model.seq.state), .init_pending(model.seq.init_pending)
+        .state(model.seq.core.state), .init_pending(model.seq.init_pending)
     );
 
     // COUNTS AT THEIR LIMITS
@@ -531,12 +531,12 @@ module sequencer_tb;
     task automatic wait_state(input int code, input int extra);
         int count;
         count = 0;
-        while (model.seq.state !== code && count < LIMIT) begin
+        while (model.seq.core.state !== code && count < LIMIT) begin
             @(posedge clk);
             #1;
             count++;
         end
-        if (model.seq.state !== code)
+        if (model.seq.core.state !== code)
             fail($sformatf("state %0s not reached within %0d cycles", state_name(code), LIMIT));
         settle(extra);
     endtask

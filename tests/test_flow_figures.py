@@ -105,3 +105,41 @@ def test_garbled_route(capsys, tmp_path):
     fails(capsys, TIMING, write(tmp_path, "garbled.log", text))
     text = ROUTE.read_text().replace("[INFO DRT-0199]", "[INFO DRT-0100]")
     fails(capsys, TIMING, write(tmp_path, "nocount.log", text))
+
+
+# SEVERAL BLOCKS
+
+def shifted(tmp_path, name, setup, hold):
+    """The known summary with its worst setup and hold slack replaced."""
+    text = TIMING.read_text().replace("59.2683", str(setup)).replace("0.1505", str(hold))
+    return write(tmp_path, name, text)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_over_blocks_in_either_order(capsys, tmp_path, reverse):
+    first = shifted(tmp_path, "first.rpt", 12.5, 0.3)
+    second = shifted(tmp_path, "second.rpt", 70.0, 0.02)
+    files = [second, first] if reverse else [first, second]
+    code, figures, _ = call(capsys, flow_figures.main,
+                            ["--timing", *files, "--route", ROUTE, "--corners", "slow", "fast"])
+    assert code == 0
+    assert figures["setup_slack_ns"] == 12.5
+    assert figures["hold_slack_ns"] == 0.02
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_violations_add_over_blocks(capsys, reverse):
+    logs = [ROUTE, CASES / "flow_route_left.log"]
+    if reverse:
+        logs.reverse()
+    code, figures, _ = call(capsys, flow_figures.main,
+                            ["--timing", TIMING, "--route", *logs, "--corners", "slow", "fast"])
+    assert code == 0
+    assert figures["route_violations"] == 2
+
+
+def test_one_bad_block_fails(capsys, tmp_path):
+    assert_fails(capsys, flow_figures.main, ["--timing", TIMING, tmp_path / "none.rpt", "--route", ROUTE,
+                                             "--corners", "slow", "fast"])
+    assert_fails(capsys, flow_figures.main, ["--timing", TIMING, "--route", ROUTE, CASES / "flow_route_stopped.log",
+                                             "--corners", "slow", "fast"])

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Slack and routing figures of the sequencer's OpenROAD run, printed as `name = number` lines."""
+"""Slack and routing figures of the sequencer's OpenROAD runs, the worst over every summary and the
+violations of every block, printed as `name = number` lines."""
 
 import argparse
 import math
@@ -86,14 +87,16 @@ def route_violations(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--timing", required=True, help="summary written by flow/timing.tcl")
-    parser.add_argument("--route", required=True, help="log of the detailed routing step")
+    parser.add_argument("--timing", required=True, nargs="+",
+                        help="summaries written by flow/timing.tcl and flow/top_timing.tcl")
+    parser.add_argument("--route", required=True, nargs="+", help="logs of the detailed routing step, a block each")
     parser.add_argument("--corners", nargs="+", required=True, help="corners that must all be present")
     args = parser.parse_args(argv)
 
     try:
-        worst = worst_slacks(args.timing, args.corners)
-        violations = route_violations(args.route)
+        slacks = [worst_slacks(path, args.corners) for path in args.timing]
+        worst = {check: min(slack[check] for slack in slacks) for check in ("setup", "hold")}
+        violations = sum(route_violations(path) for path in args.route)
     except FigureError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
