@@ -10,8 +10,8 @@ down on PD and wakes it in a fixed sequence, and raises READY once the channel h
 
 ::
 
-    PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
-                        `-> READY
+    PD,CLK,RST_N -> [sequencer: always-on block + core on VDDS] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
+                        `-> READY          `- VDDD -> [power switch, off on PD] -> VDDS
     IREF -> [bias] -> IB_*, VBL, VCM
     IN -> Cc -> [CSA core + amplifier + follower] -FB-> [CR, pole-zero] -> [int1] -> [int2] -> 460 ohm, 95 pF -> OUT
 
@@ -55,11 +55,12 @@ Ports
    * - PD
      - input
      - VDDD
-     - power-down, active high
+     - power-down, active high; it drives the gate of the core's power switch, about 1 pF
    * - CLK
      - input
      - VDDD
-     - 10 MHz sequencer clock; it may stop in power-down and in READY
+     - 10 MHz sequencer clock; it may stop in power-down and in READY, and must stop in power-down
+       for the power-down current below
    * - RST_N
      - input
      - VDDD
@@ -82,8 +83,11 @@ Operating modes
    * - Power-down
      - PD high or RST_N low, at once
      - bias, CSA, shaper and output off; a keeper holds FB at VBL and sinks the leakage, keep-alive
-       replicas hold the input gate and the Mf gate, the references stay on
-     - 4.34 uA at most at 3.6 V and 125 C (pd bench, every corner)
+       replicas hold the input gate and the Mf gate, the references stay on; PD also switches off the
+       sequencer's counting core
+     - VDDA and VDDD together at 3.6 V and 125 C with CLK stopped: 4.17 uA at fast_cold (VDDA 3.59,
+       VDDD 0.58), 3.64 at tt, 3.52 at slow_hot (pd bench, ``signoff sim`` at each corner, extracted
+       CSA core, the sequencer's routed cells)
    * - Waking
      - PD low and RST_N high, through a two-stage synchroniser
      - bias on, WAKE bypasses the slow filters and the gate pseudo-resistor, then the shaper reset
@@ -200,13 +204,24 @@ Sequencer
    * - Reset test (``tb/reset_test.sv``)
      - ``sequencer`` bench, Icarus
      - 0 unknown outputs after reset
-   * - Stock OpenROAD flow, slow and fast corners, 5% derate (``flow/run.sh``)
-     - ``flow`` bench
-     - setup slack 59.22 ns, hold slack 0.146 ns, 0 routing violations
+   * - Stock OpenROAD flow of both blocks, slow and fast corners, 5% derate, and the two joined under
+       the top level (``flow/run.sh``)
+     - ``make gates``, the same script as the ``flow`` bench
+     - setup slack 49.38 ns, hold slack 0.126 ns, 0 routing violations
+   * - Both routed blocks on transistors with the power switch, into the level shifters
+     - ``switch`` bench, ``signoff sim`` at each corner
+     - EN on the third clock edge after PD's release, VDDS up in 2.5 to 6.0 ns, VDDS dips 2.4 to 3.0%
+       at the clock edges, WAKE and RST_SH never below 98.8% of VDDD
 
-The routed sequencer has 196 cells on 124.5 um by 124.5 um. The flow's own KLayout DRC of the block
-(run once outside CI) reports only density and fill-coverage rules, which a block without metal fill
-breaks; the chip's fill meets them. The flow's LVS is not run, because it fails as installed.
+The counting core has 206 cells on 123.2 um by 123.2 um and runs on VDDS. The always-on block has
+17 cells on VDDD, on 140 um by 140 um, because the platform's power ring needs a core of about
+100 um. The power switch is a 400 um sg13_hv_pmos with 19 pF of sg13_hv_nmos gate on VDDS. It leaks
+about 31 nA at ff and 125 C, and the core's rail sits at 3 to 14 mV in power-down (pd bench). With CLK
+running at 10 MHz in power-down the always-on block draws about 1.2 uA more at ff and 125 C (a
+scratch deck of the block alone), which is why CLK must stop there. The flow's own KLayout DRC of the
+first, single block (run once outside CI) reported only density and fill-coverage rules, which a
+block without metal fill breaks; it has not been rerun on the two blocks. The flow's LVS is not run,
+because it fails as installed.
 
 .. image:: sequencer_routed_layout.png
 
@@ -350,8 +365,9 @@ Note also:
 - The results above ran the FB rows at 70 nA at tt only. They now run at every corner, and FB is
   18.1 mV above VBL 1 ms after READY at slow_hot and 10.1 mV above at fast_cold (channel bench,
   extracted core, ``signoff sim`` at each corner, 70 nA), against 10 mV.
-- Not run: a 100 MeV charge at READY at the slow corners, a gate-level simulation of the sequencer,
-  and the flow's own DRC and LVS in CI. The transistor pulse train runs at tt only. The crossing
+- Not run: a 100 MeV charge at READY at the slow corners, and the flow's own DRC and LVS in CI. The
+  sequencer's routed blocks run on transistors in the pd and switch benches only; every other bench
+  co-simulates its RTL. The transistor pulse train runs at tt only. The crossing
   corners (``doc/crossings.rst``) ran once outside CI; there the noise bench finds no operating point
   at ss with bcs passives and 70 nA.
 - Every figure involving the CSA comes from the extracted core with the other blocks' schematics,

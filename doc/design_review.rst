@@ -239,8 +239,8 @@ are fixed, the rest are open.
      - linearity bench at fast_cold.
 
 
-The second review (R18 to R23) and the review of the plan's revisions (R24 to R28) are below with
-what the quiet-channel change did about each. Figures come from ``signoff sim`` of the named bench
+The second review (R18 to R23), the review of the plan's revisions (R24 to R28) and a later case
+(R29) are below with what was done about each. Figures come from ``signoff sim`` of the named bench
 with the extracted core; the sign-off tables in the datasheet give every corner.
 
 .. list-table::
@@ -313,6 +313,11 @@ with the extracted core; the sign-off tables in the datasheet give every corner.
      - Fails ``fb_after_ready``.
      - 14 MOhm of rhigh with 13 pF (VCP, VBNF); VBP has 52 pF behind its diode (departure below).
      - ``fb_at_ready`` and ``fb_after_ready`` at every corner.
+   * - R29
+     - Power-down read VDDA alone; the sequencer's routed cells leak 5.5 uA at ff and 125 C.
+     - Fails ``power_down_current``.
+     - Core behind a header on PD, a 17-cell always-on block, IB_KA at 0.25 uA.
+     - pd and switch benches at every corner.
 
 
 The quiet-channel change departs from the plan's revisions in int2's op-amp (PMOS input), int1's

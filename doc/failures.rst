@@ -716,3 +716,10 @@ Switched-sequencer bench
    stalled as the rail came up, on the kit buffers that drove RST_N, PD and CLK and at a relative
    tolerance of 1e-3. The bench drives the inputs through 200 ohm and keeps the configuration's
    tolerance of 1e-4 (2 minutes a corner).
+
+Clock running in power-down
+   With CLK running at 10 MHz and PD asserted, the always-on block draws 1.68 uA at ff, 125 C and
+   1.32 V against 0.48 uA with CLK stopped (a scratch deck of the block alone), so a running clock
+   would take the row to about 5.4 uA there. A latch-based gate on the block's clock made it worse
+   after clock-tree synthesis (1.42 uA running, 0.73 uA stopped), and was left out. CLK must stop in
+   power-down, as the datasheet says.

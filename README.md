@@ -10,8 +10,8 @@ its own testbench, reset test and routed block from the stock OpenROAD flow.
 
 ```
             VDDD domain                          VDDA domain (3.0 to 3.6 V)
- PD,CLK,RST_N -> [sequencer] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
-                     `-> READY
+ PD,CLK,RST_N -> [sequencer: always-on block + core on VDDS] -EN,RST_CSA,WAKE,RST_SH-> [lvlshift x4] -> bias, CSA, shaper
+                     `-> READY          `- VDDD -> [power_switch, off on PD] -> VDDS
  IREF -> [bias] -> IB_*, VBL, VCM (one 0.5 uA string, on in PD)
  IN -> Cc -> [csa_core M1 + csa_amp + follower] -FB-> [cr_pz] -X-> [int1] -> [int2] -> 460 ohm, 95 pF -> OUT
         `---- Cf, Mf, reset ----'    `-- servo holds FB at VBL through a pseudo-resistor to the M1 gate
@@ -63,11 +63,14 @@ operating point.
 | cr_pz | `spice/cr_pz.spice` | Cd and the forty Mf copies |
 | opamp | `spice/opamp.spice` | NMOS-input two-stage Miller op-amp of int1 |
 | opamp_pmos | `spice/opamp_pmos.spice` | PMOS-input two-stage Miller op-amp of int2, which drives OUT |
-| sequencer | `rtl/sequencer.sv` | power-up and wake-up sequence on a 10 MHz clock |
+| sequencer | `rtl/sequencer.sv` | power-up and wake-up sequence on a 10 MHz clock, an always-on block and a counting core |
+| power_switch | `spice/power_switch.spice` | thick-oxide header of the core's supply VDDS, off on PD, and the rail's decoupling |
 
 Parents: `spice/csa.spice`, `spice/integrator.spice`, `spice/channel.spice` and `spice/syltra.spice`
 (the channel with the sequencer in co-simulation, through `spice/sequencer.spice`; the compiled logic
-is named by `spice/sequencer_model.spice`).
+is named by `spice/sequencer_model.spice`). `spice/sequencer_gates.spice` is the sequencer on
+transistors: both routed blocks, which `make gates` writes as subcircuits of the kit's cells, and the
+power switch.
 
 ## Ports
 
@@ -90,11 +93,23 @@ start (reset closed for 20 us, WAKE held for 5 ms while IN settles through Mf) o
 18.4 us from PD release to READY (channel bench, every corner, extracted core). The bias phase is that long because the fold cascode gate's filter
 must settle before WAKE opens.
 
+The sequencer leaks more in power-down than the channel draws, so its counting core (states, counter
+and registered outputs) sits on its own supply VDDS behind a thick-oxide PMOS header that PD turns
+off. A 17-cell always-on block on VDDD keeps the release synchroniser and the cold-start flag, holds
+the core in reset until the release has passed the synchroniser, and puts the outputs at their
+reset levels while the core is held or off. VDDS is back within 2.5 to 6 ns of PD's release, long
+before the core leaves reset two clocks later (switch bench, every corner). The power-down current
+assumes that CLK is stopped. A clock that keeps running adds about 1.2 uA at ff and 125 C in the
+always-on block's clock tree and flops.
+
 `tb/sequencer_tb.sv` checks the sequencer inside the model: every state and its count, PD and RST_N
 in every state, the cold-start flag, the counts at their limits and the order of the outputs, and it
 prints the number of failed checks. `tb/reset_test.sv` counts the outputs left unknown after reset in
-Icarus. `flow/run.sh` takes the sequencer through the stock OpenROAD flow for ihp-sg13g2 with slow and
-fast corners and a 5% derate, and prints the worst setup and hold slack and the router's violations.
+Icarus. `flow/run.sh` takes both blocks through the stock OpenROAD flow for ihp-sg13g2 with slow and
+fast corners and a 5% derate, each with its own rails, then times them joined under the RTL's top
+level with their parasitics, and prints the worst setup and hold slack and the router's violations.
+The `switch` bench runs both routed blocks on transistors with the power switch and the level
+shifters through a wake-up and a power-down at every corner.
 
 ![Routed sequencer](doc/sequencer_routed_layout.png)
 
@@ -139,7 +154,7 @@ the failure notes give the split's steps on the present one.
 | Wake-up peak | at most 1% | 1.37 | 2.29 at slow_hot | channel | pending |
 | Wake-up baseline, against the settled channel | at most 10 mV | 35 | 90 at slow_hot | channel | pending |
 | Active power | at most 12 mW | 12.01 (11.84 with the IREF filter bypassed, review F2) | (tt only) | channel | met since |
-| Power-down current, 3.6 V, 125 C | at most 5 uA | | 4.40 | pd | met |
+| Power-down current, 3.6 V, 125 C, VDDA and VDDD (sequencer cells included, CLK stopped) | at most 5 uA | 3.64 (VDDA 3.53, VDDD 0.11) | 4.17 at fast_cold (VDDA 3.59, VDDD 0.58) | pd, `signoff sim` at each corner with the routed sequencer's cells | met |
 | Model against transistors, 50 MeV | at most 3% | 0.88 | 2.12 at slow_hot | model | met |
 
 ## Use
@@ -157,7 +172,8 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 | `make layout` | draws the CSA core into `build/layout/` and writes its merged extraction |
 | `make -j3 crossings` | each block's shortest bench at the crossing corners, into `build/crossings/results.txt` |
 | `make tb` | the sequencer testbench and the reset test in Icarus, around the model |
-| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow/` |
+| `make flow` | the sequencer's two blocks through the stock OpenROAD flow into `build/flow/` |
+| `make gates` | the same flow in `build/gates/`, and both routed blocks as SPICE subcircuits of the kit's cells for the transistor benches |
 | `make model` | the model bench at tt |
 | `make model-linearity` | the 64-charge linearity record on the model, into `doc/records/` |
 | `make model-train` | the 20 kHz train on the model, charges from 20 to 140 MeV, into `doc/records/` |
