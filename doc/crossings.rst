@@ -84,7 +84,7 @@ datasheet's sign-off run.
      - -10.8, 0.736
      - 7.6, 0.684
    * - pd
-     - supply current at 3.6 V and 125 C (uA, at most 5)
+     - supply current at 3.6 V and 125 C, VDDA alone, before the sequencer's cells were counted (uA)
      - 4.22
      - 4.37
      - 4.36
@@ -111,3 +111,43 @@ What we take from them:
 - ENC misses its rows at every crossing, as at the main corners, and at ss_bcs the noise bench finds
   no operating point at 70 nA (transient fallback failed, 'timestep too small'). No other run of the
   crossings reached the transient fallback.
+
+Power-down and the switched sequencer
+-------------------------------------
+
+The pd and switch benches were run again at the crossings by ``make build/crossings/pd.txt`` and
+``make build/crossings/switch.txt`` on d66ba2e, with the sequencer's routed cells from ``make
+gates``. The pd bench counts VDDA and VDDD together at 3.6 V and 125 C, with VDDD at the corner's own
+level and at 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_bcs
+     - ff_wcs
+     - ff_hot_low
+   * - pd
+     - supply current, VDDD at the corner's level (uA, at most 5)
+     - 3.50
+     - 4.19
+     - 4.10
+   * - pd
+     - supply current, VDDD at 1.32 V (uA, at most 5)
+     - 3.51
+     - 4.19
+     - 4.18
+   * - switch
+     - VDDS up after PD's release (ns), dip at the clock edges (%)
+     - 6.0, 2.4
+     - 2.5, 3.0
+     - 3.8, 2.8
+   * - switch
+     - clock edge of EN after PD's release, lowest WAKE (% of VDDD)
+     - 3, 99.999
+     - 3, 99.998
+     - 3, 99.998
+
+Every row of both benches holds at the three crossings.
+
