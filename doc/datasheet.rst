@@ -218,7 +218,7 @@ The counting core has 206 cells on 123.2 um by 123.2 um and runs on VDDS. The al
 100 um. The power switch is a 400 um sg13_hv_pmos with 19 pF of sg13_hv_nmos gate on VDDS. It leaks
 about 31 nA at ff and 125 C, and the core's rail sits at 3 to 14 mV in power-down (pd bench). With CLK
 running at 10 MHz in power-down the always-on block draws about 1.2 uA more at ff and 125 C (a
-scratch deck of the block alone), which is why CLK must stop there. The flow's own KLayout DRC of the
+scratch deck of the block alone). The flow's own KLayout DRC of the
 first, single block (run once outside CI) reported only density and fill-coverage rules, which a
 block without metal fill breaks; it has not been rerun on the two blocks. The flow's LVS is not run,
 because it fails as installed.
