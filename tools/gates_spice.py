@@ -19,6 +19,7 @@ CONNECTION = re.compile(r"^\s*\.(\w+)\s*\(\s*(" + IDENTIFIER + r"(?:\s*\[\d+\])?
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 CELL_PORTS = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", re.S)
 SUPPLY_PINS = ("VDD", "VSS")
+COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
 
 
 def read_text(path):
@@ -32,8 +33,8 @@ def read_text(path):
 
 
 def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    return re.sub(r"//[^\n]*", " ", text)
+    """Line and block comments, taken in one pass, so that either kind may hold the other's marker."""
+    return COMMENT.sub(" ", text)
 
 
 def spice_name(name):
@@ -138,6 +139,8 @@ def write_subckt(ports, instances, cells, inputs, name, supply, port_order):
     for cell, instance, pins in instances:
         if cell not in cells:
             raise NetlistError(f"{instance}: no SPICE subcircuit for {cell}")
+        if cell not in inputs:
+            raise NetlistError(f"{instance}: no Verilog module for {cell}, so its inputs are not known")
         nodes = []
         for pin in cells[cell]:
             if pin == SUPPLY_PINS[0]:
@@ -146,7 +149,7 @@ def write_subckt(ports, instances, cells, inputs, name, supply, port_order):
                 nodes.append(ground)
             elif pin in pins:
                 nodes.append(node(pins[pin]))
-            elif pin in inputs.get(cell, set()):
+            elif pin in inputs[cell]:
                 raise NetlistError(f"{instance}: input {pin} of {cell} is not connected")
             else:
                 nodes.append(node(f"open_{spice_name(instance)}_{pin}"))
