@@ -98,9 +98,10 @@ and registered outputs) sits on its own supply VDDS behind a thick-oxide PMOS he
 off. A 17-cell always-on block on VDDD keeps the release synchroniser and the cold-start flag, holds
 the core in reset until the release has passed the synchroniser, and puts the outputs at their
 reset levels while the core is held or off. VDDS is back within 2.5 to 6 ns of PD's release, long
-before the core leaves reset two clocks later (switch bench, every corner). The power-down current
+before the core leaves reset two clocks later (switch bench at every corner, routed cells with the
+switch and level shifters on their schematics, clean-clone CI run of d66ba2e). The power-down current
 assumes that CLK is stopped. A clock that keeps running adds about 1.2 uA at ff and 125 C in the
-always-on block's clock tree and flops.
+always-on block's clock tree and flops (a scratch deck of the routed block alone, outside CI).
 
 `tb/sequencer_tb.sv` checks the sequencer inside the model: every state and its count, PD and RST_N
 in every state, the cold-start flag, the counts at their limits and the order of the outputs, and it
@@ -154,7 +155,7 @@ the failure notes give the split's steps on the present one.
 | Wake-up peak | at most 1% | 1.37 | 2.29 at slow_hot | channel | pending |
 | Wake-up baseline, against the settled channel | at most 10 mV | 35 | 90 at slow_hot | channel | pending |
 | Active power | at most 12 mW | 12.01 (11.84 with the IREF filter bypassed, review F2) | (tt only) | channel | met since |
-| Power-down current, 3.6 V, 125 C, VDDA and VDDD (sequencer cells included, CLK stopped) | at most 5 uA | 3.64 (VDDA 3.53, VDDD 0.11) | 4.17 at fast_cold (VDDA 3.59, VDDD 0.58) | pd, `signoff sim` at each corner with the routed sequencer's cells | met |
+| Power-down current, 3.6 V, 125 C, VDDA and VDDD (sequencer cells included, CLK stopped) | at most 5 uA | 3.64 (VDDA 3.53, VDDD 0.11) | 4.17 at fast_cold (VDDA 3.59, VDDD 0.58) | pd at each corner, extracted CSA core, the other blocks' schematics and the routed sequencer's cells, clean-clone CI run of d66ba2e | met |
 | Model against transistors, 50 MeV | at most 3% | 0.88 | 2.12 at slow_hot | model | met |
 
 ## Use
