@@ -694,6 +694,14 @@ Sequencer leakage not counted
    the outputs at their reset levels, and IB_KA runs at 0.25 uA with a four-unit diode that keeps its
    gate, so every keep-alive current stays. The row reads 4.17 uA at fast_cold (VDDA 3.59, VDDD 0.58).
 
+Keep-alive diode at a quarter of the current
+   One 1u/16u diode for IB_KA at 0.25 uA sat up to 17 mV above the 1u/4u diode at 1 uA at -40 C and
+   raised every keep-alive current by up to 12% (ss, -40 C, 3.0 V). Four 1u/4u units in series hold
+   the gate within 2 mV, and the mirrored currents move by 0.5 to 1.2% (scratch copy of the pd deck).
+   The CSA step, stability and model CSA decks still fed IB_KA from an ideal 1 uA source, which ran
+   every keep-alive mirror at four times its current, so the Mf bias fault escaped at tt (138 us of
+   recovery against 250). Those sources are at 0.25 uA.
+
 Power-down bench at full supply
    The bench set ``ramp=1`` before it included the fixture, whose ``ramp=0`` then started the supplies
    at full value. The bench now sets it after the fixture, as the channel bench does.
@@ -716,6 +724,13 @@ Switched-sequencer bench
    stalled as the rail came up, on the kit buffers that drove RST_N, PD and CLK and at a relative
    tolerance of 1e-3. The bench drives the inputs through 200 ohm and keeps the configuration's
    tolerance of 1e-4 (2 minutes a corner).
+
+Cell pins read by the netlist writer
+   ``tools/gates_spice.py`` stripped block comments before line comments, so the kit's '//*****'
+   banner lines opened block comments that swallowed 80 of the 84 cell modules, and the check for an
+   unconnected input ran on four cells only. The routed netlists had every input connected, so the
+   written subcircuits were right. Both comment kinds now go in one pass, and a cell with no module
+   is an error.
 
 Clock running in power-down
    With CLK running at 10 MHz and PD asserted, the always-on block draws 1.68 uA at ff, 125 C and
