@@ -42,12 +42,11 @@ char:
 clean:
 	rm -rf build
 
-# DATASHEET TABLES
-# From the last signoff run of each configuration; RUN names that run in the tables' captions.
+# DATASHEET TABLE OF THE DRAWN CORE
+# From the last signoff run of csa_core; RUN names that run in the table's caption. The channel's rows
+# are the README's results table.
 RUN ?= the last signoff run
 .PHONY: results
 results:
-	$(PYTHON) tools/results_table.py build/signoff/syltra/spec/values.csv --runs build/signoff/syltra/spec \
-	    --run "signoff run signoff/syltra.toml, $(RUN)" --output doc/results.rst
 	$(PYTHON) tools/results_table.py build/signoff/csa_core/spec/values.csv --runs build/signoff/csa_core/spec \
 	    --config signoff/csa_core.toml --run "signoff run signoff/csa_core.toml, $(RUN)" --output doc/results_core.rst

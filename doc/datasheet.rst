@@ -82,12 +82,12 @@ Operating modes
      - Supply
    * - Power-down
      - PD high or RST_N low, at once
-     - bias, CSA, shaper and output off; a keeper holds FB at VBL and sinks the leakage, keep-alive
+     - bias, CSA, shaper and output off; a keeper follows VBL on FB and sinks the leakage, keep-alive
        replicas hold the input gate and the Mf gate, the references stay on; PD also switches off the
        sequencer's counting core
      - VDDA and VDDD together at 3.6 V and 125 C with CLK stopped: 4.17 uA at fast_cold (VDDA 3.59,
-       VDDD 0.58), 3.64 at tt, 3.52 at slow_hot (pd bench, ``signoff sim`` at each corner, extracted
-       CSA core, the sequencer's routed cells)
+       VDDD 0.58), 3.64 at tt, 3.52 at slow_hot (pd bench at each corner, extracted CSA core, the
+       sequencer's routed cells, ``.ci/run`` on a clean clone of d66ba2e)
    * - Waking
      - PD low and RST_N high, through a two-stage synchroniser
      - bias on, WAKE bypasses the slow filters and the gate pseudo-resistor, then the shaper reset
@@ -96,10 +96,12 @@ Operating modes
    * - Ready
      - the sequence ends
      - every block on
-     - 11.79 mW at 3.3 V, tt (channel bench)
+     - 11.84 mW at 3.3 V, tt (channel bench, ``.ci/run`` on a clean clone of d66ba2e)
 
-The power-down keeps the CSA's charge state: the reset stays open and nothing moves charge onto the
-coupling capacitor, so a wake-up starts from the operating point at either leakage.
+Entering power-down moves FB and the charge on Cc, so the wake-up depends on how long the channel
+was powered down. RST_SH closes both integrators' resets while X is tied to FB, so the charge held in
+the shaper returns into FB, and FB moves IN and Cc through Mf until the keeper has brought it back to
+VBL.
 
 Wake-up sequence
 ----------------
@@ -175,14 +177,8 @@ tt, extracted core).
 Results
 -------
 
-Every row of the sign-off at the four corners, from ``.ci/run`` on a clean clone of 6df5a7f (20 min on
-8 cores). The transistor figures come from the other blocks' schematics with the extracted CSA core,
-the ``model`` row compares the model with those transistors, and the sequencer rows come from Icarus
-and the routed block. A range gives the least and greatest of several runs at that corner (detector
-capacitance, leakage or mismatch samples). The corners are tt (tt, 3.3 V, 27 C), slow_hot (ss, wcs
-passives, 3.0 V, 125 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_cold (ff, bcs, 3.6 V, -40 C).
-
-.. include:: results.rst
+The channel's sign-off rows, at tt and at the worst corner, are the results table of the README; the
+rows not met are listed under "Not run, and not met" below.
 
 The drawn CSA core alone (``signoff run signoff/csa_core.toml``, SIGNOFF PASS with DRC, LVS and
 extraction), its input noise through Cc at 500 kHz:
@@ -282,7 +278,7 @@ sequencer's RTL, so its power states and wake-up follow the same counts as the m
 During the first 7 us after EN rises the transistors' OUT rings by up to 0.16 V (channel bench, tt);
 the model follows only its mean. The model's parameters are fitted at each corner by the ``model``
 bench, and its defaults are the tt fit. Its shaper peak at 50 MeV against the transistors' gain bench
-at the same corner is the ``model_agreement`` row in the results above.
+at the same corner is the README's row of the model against transistors.
 
 Pulse train
 -----------
@@ -344,31 +340,36 @@ reads the train low above 100 MeV and its pile-up limit is the conservative one.
 Not run, and not met
 --------------------
 
-The rows marked pending above are not met. Their best figures and the attempts behind them are in
-``signoff/pending`` and the failure notes:
+The rows below are not met. Their figures come from ``.ci/run`` on a clean clone of d66ba2e (extracted
+CSA core, the other blocks' schematics), and each is listed in ``signoff/pending``; the attempts
+behind them are in the failure notes.
 
-- Both ENC rows are met at tt, slow_hot and fast_cold (774, 982 and 659 e- rms at 0 nA, signoff run
-  before the IREF filter's WAKE bypass); at slow_cold the noise bench finds no operating point with
-  WAKE open, so they have no figure there.
-- The wake-up baseline and the 5 MeV wake-up peak: int2's PMOS pair kicks VCM at EN and VCM reaches
-  OUT with a DC gain of 1.57.
-- Rows of our own: the references at READY (VCM is kicked by about 24 mV at the bias start), the supply
-  rejection at 400 kHz and 1 MHz, and the noise band below 1 Hz.
+- Both ENC rows are met at tt, slow_hot and fast_cold: 776, 984 and 661 e- rms at 0 nA, and 978,
+  1430 and 729 at 70 nA. At slow_cold the noise bench finds no operating point with WAKE open, so they
+  have no figure there.
+- The wake-up rows come from the channel bench's one case, a 2 ms power-down that starts 6.6 us after
+  the cold start's READY. The 5 MeV charge 0.1 us after READY is 7.45% off the settled one at
+  slow_hot, 1.35% at fast_cold, 1.28% at tt and 1.11% at slow_cold, against 1%. OUT at READY is 89 mV
+  from the settled channel at slow_hot, 36 mV at tt and 32 mV at fast_cold, against 10 mV; at
+  slow_cold the settled operating point is not found, so that row has no figure there. Both rows fail
+  by more after shorter or longer power-downs, most at slow_hot, where the CSA's loop gain is low: its
+  charge gain then depends on FB's level, and FB stays above VBL after the wake-up, since entering
+  power-down moves it. No bench runs those power-downs, so they have no figure.
+- Rows of our own: FB is 12.9 mV above VBL 1 ms after READY at fast_cold (0 nA); at 70 nA it is
+  12.5 mV above at READY at slow_hot, and 18.7 mV at slow_hot, 13.5 at fast_cold and 10.9 at tt 1 ms
+  later, against 10 mV. VBL and VCM have moved by 71 mV at slow_hot and 24 mV at tt from their
+  power-down values at READY, against 2 mV; it is VCM, kicked at EN by int2's PMOS pair, and it
+  reaches OUT with a DC gain of 1.57. The supply rejection at slow_hot is 0.066, 0.115 and 0.046 at
+  100 kHz, 400 kHz and 1 MHz, against 0.030. The output noise changes by 52% at slow_hot, 13% at tt
+  and 2.2% at fast_cold when its band starts at 0.1 Hz instead of 1 Hz, against 1%. The last two
+  have no figure at slow_cold, where their benches find no operating point with WAKE open.
 
-Note also:
+Not run:
 
-- The results above judged the wake-up baseline against OUT 1 ms later. The channel bench now
-  judges it against the settled channel (the active operating point at the same corner), and OUT at
-  READY is 11.6 mV off at tt, 9.8 mV at slow_hot and 12.1 mV at fast_cold, because VCM relaxes over
-  seconds after its kick (channel bench, extracted core, ``signoff sim`` at each corner, 0 nA). At
-  slow_cold that operating point is not found, so the row has no figure there.
-- The results above ran the FB rows at 70 nA at tt only. They now run at every corner, and FB is
-  18.1 mV above VBL 1 ms after READY at slow_hot and 10.1 mV above at fast_cold (channel bench,
-  extracted core, ``signoff sim`` at each corner, 70 nA), against 10 mV.
-- Not run: a 100 MeV charge at READY at the slow corners, and the flow's own DRC and LVS in CI. The
+- A 100 MeV charge at READY at the slow corners, and the flow's own DRC and LVS in CI. The
   sequencer's routed blocks run on transistors in the pd and switch benches only; every other bench
-  co-simulates its RTL. The transistor pulse train runs at tt only. The crossing
-  corners (``doc/crossings.rst``) ran once outside CI; there the noise bench finds no operating point
-  at ss with bcs passives and 70 nA.
+  co-simulates its RTL. The transistor pulse train runs at tt only. The crossing corners
+  (``doc/crossings.rst``) ran once outside CI; there the noise bench finds no operating point at ss
+  with bcs passives and 70 nA.
 - Every figure involving the CSA comes from the extracted core with the other blocks' schematics,
   except the model rows, which compare the model with those transistors.

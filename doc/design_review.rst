@@ -20,8 +20,8 @@ Runs are the benches of ``signoff/syltra.toml`` on the schematic.
      - Power-down reset IN and FB, so every wake-up had to recharge Cc through the servo and lost the
        Mf drop of the leakage.
      - Fails the wake-up rows and linearity at 70 nA.
-     - Power-down keeps the CSA state: the reset stays open, a keeper on a 1 uA tail holds FB at VBL
-       and sinks the leakage, VGF comes from a keep-alive replica of Mf, and WAKE stays closed through
+     - In power-down the reset stays open, a keeper on a 1 uA tail follows VBL on FB and sinks the
+       leakage, VGF comes from a keep-alive replica of Mf, and WAKE stays closed through
        power-down so a keep-alive replica of M1 holds the gate.
      - channel bench (power-down held 2 ms), rows ``fb_at_ready`` and ``fb_after_ready`` at every
        corner at 0 nA and at tt at 70 nA; pd bench, ``power_down_current`` with the keep-alive
@@ -318,6 +318,11 @@ with the extracted core; the sign-off tables in the datasheet give every corner.
      - Fails ``power_down_current``.
      - Core behind a header on PD, a 17-cell always-on block, IB_KA at 0.25 uA.
      - pd and switch benches at every corner.
+   * - R30
+     - Entering power-down moves FB and Cc's charge: RST_SH returns the shaper's charge through X.
+     - Wake-up rows fail by more after other power-down lengths, most at slow_hot.
+     - Open (pending).
+     - channel bench, one 2 ms power-down only.
 
 
 The quiet-channel change departs from the plan's revisions in int2's op-amp (PMOS input), int1's

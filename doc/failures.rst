@@ -550,6 +550,29 @@ FB rows at 70 nA at tt only
    slow_hot and +10.1 mV at fast_cold, both outside the 10 mV row, and +5.0 mV at slow_cold (channel,
    70 nA).
 
+Power-down state and stale figures in the documents
+   The README and the datasheet said that power-down keeps the CSA's charge state, so that a wake-up
+   starts from the operating point. It does not. When PD is asserted on a ready channel, RST_SH closes
+   both integrators' resets while X is tied to FB, the shaper's charge returns into FB, and FB moves IN
+   and Cc through Mf until the keeper has brought it back, so the wake-up depends on how long the
+   channel was powered down. The channel bench runs one power-down, 2 ms from 6.6 us after the cold
+   start's READY, and the wake-up rows fail by more after other power-downs, most at slow_hot; no
+   project bench runs those, so they have no figure. The sentences are withdrawn, the case is pending
+   (power-down-length), and the circuit is unchanged.
+
+   The same documents kept figures of earlier circuits: OUT's 0.67 V baseline of the former output
+   buffer, and the datasheet's included results table from 6df5a7f, before int2 drove OUT through the
+   output pole (it read ``wake_up_baseline`` as met and int2's margin without the pole). The table is
+   withdrawn; the README's results, from the clean-clone CI run of d66ba2e, are the one table.
+
+   The wake-up peak at slow_hot read 2.29% in the full signoff run before the IREF filter's WAKE
+   bypass, 7.50% in signoff sim before the keep-alive reference went to 0.25 uA, and 7.45% in the
+   clean-clone CI runs of d66ba2e and 920a43b. Which change between the first two moved it was not
+   looked into. VCM's kick at EN (24.0 mV at tt through a DC gain of 1.57, 38 mV) matches the 36 mV
+   baseline error at tt, but the peak is measured from the baseline before the charge, so the kick
+   does not explain a 5 MeV charge 7.45% low. The cause given now, the CSA's low loop gain at slow_hot
+   with FB above VBL after the wake-up, has not been checked by a project run.
+
 ENC ATTEMPTS
 ------------
 

@@ -41,9 +41,10 @@ output takes the falling edge; neither Miller capacitor carries VDDA's ripple to
 on one reference, VCM, which reaches OUT with a DC gain of 1.57. A 0.5 uA
 string sets VCM in power-down and in operation, behind a 30 GOhm pseudo-resistor that WAKE bypasses,
 and a second 0.5 uA string is wired straight to VBL, which reaches the gate only through the servo
-and the gate pseudo-resistor. In power-down the CSA keeps its state: the reset stays open, a 0.5 uA
-keeper holds FB at VBL, X is tied to FB, the op-amp output devices are held off, and keep-alive
-replicas hold VGF and the M1 gate.
+and the gate pseudo-resistor. In power-down the reset stays open, a 1 uA keeper follows VBL on FB
+and sinks the leakage, X is tied to FB, the op-amp output devices are held off, and keep-alive
+replicas hold VGF and the M1 gate. Entering power-down moves FB and the charge on Cc, so the wake-up
+depends on how long the channel was powered down.
 
 The CSA core (`layout/csa_core.tcl`) is drawn from the kit's Magic generators: M1 in eight
 interdigitated groups of 120 fingers in one column, each in its own ptap ring, Cf beside M1's gate
@@ -79,7 +80,7 @@ power switch.
 | VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and substrate |
 | VDDD, VSSD | supply | 1.2 V ±10% | sequencer and level-shifter inputs |
 | IN | input | 1.5 V | detector anode |
-| OUT | output | 0.67 V baseline at tt | shaped pulse into 20 pF |
+| OUT | output | 2.36 V baseline at tt, falling | shaped pulse into 20 pF |
 | IREF | input | 0.7 V | 10 uA reference current, also in power-down |
 | PD, CLK, RST_N | input | VDDD | power-down, 10 MHz clock, sequencer reset |
 | READY | output | VDDD | the channel has settled |
@@ -136,27 +137,32 @@ holds the fits, and the bench takes about 3 minutes a corner.
 
 ## Results
 
-Figures are from `signoff run signoff/syltra.toml` (`make signoff`) on main at the commit before the
-IREF filter got its WAKE bypass, at tt (3.3 V, 27 C) and at the worst of the four corners (slow_hot:
-ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs, 3.6 V, -40 C). Every bench
-simulates the extracted CSA core and the other blocks' schematics. Rows not met at every corner are in
-`signoff/pending` with their worst figure. The output noise by source is in `doc/noise.rst`
+Figures are from `signoff run signoff/syltra.toml` in `.ci/run` on a clean clone of d66ba2e, whose
+circuits and benches are those of main, at tt (3.3 V, 27 C) and at the worst of the four corners
+(slow_hot: ss, wcs, 3.0 V, 125 C; slow_cold: ss, wcs, 3.0 V, -40 C; fast_cold: ff, bcs, 3.6 V, -40 C).
+Every bench simulates the extracted CSA core and the other blocks' schematics. Rows not met at every
+corner are in `signoff/pending` with their figures. The output noise by source is in `doc/noise.rst`
 (`make noise-split`); the committed table comes from the design before the output stage changed, and
 the failure notes give the split's steps on the present one.
 
 | Row | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
-| ENC, 0 nA | at most 1000 e- rms | 774 | 982 at slow_hot, none at slow_cold | noise | pending |
-| ENC, 70 nA | at most 1500 e- rms | 977 | 1429 at slow_hot, none at slow_cold | noise | pending |
-| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.75 | 15.35 at slow_hot, 18.42 at fast_cold | channel | met |
-| Peaking time | 500 to 950 ns | 716 | 578 at fast_cold, 888 at slow_hot | gain | met |
+| ENC, 0 nA | at most 1000 e- rms | 776 | 984 at slow_hot, none at slow_cold | noise | pending |
+| ENC, 70 nA | at most 1500 e- rms | 978 | 1430 at slow_hot, none at slow_cold | noise | pending |
+| Sensitivity, whole circuit | 14.1 to 19.1 mV/MeV | 16.71 | 15.22 at slow_hot, 18.38 at fast_cold | channel | met |
+| Peaking time | 500 to 950 ns | 716 | 579 at fast_cold, 889 at slow_hot | gain | met |
 | Linearity, 2 to 100 MeV, 0 and 70 nA | at most 0.5% FS | 0.10 | 0.15 at fast_cold | linearity | met |
-| Supply rejection, 100 kHz to 1 MHz | at most 0.030 | 0.017 | 0.115 at slow_hot | psrr | pending |
-| Wake-up peak | at most 1% | 1.37 | 2.29 at slow_hot | channel | pending |
-| Wake-up baseline, against the settled channel | at most 10 mV | 35 | 90 at slow_hot | channel | pending |
-| Active power | at most 12 mW | 12.01 (11.84 with the IREF filter bypassed, review F2) | (tt only) | channel | met since |
-| Power-down current, 3.6 V, 125 C, VDDA and VDDD (sequencer cells included, CLK stopped) | at most 5 uA | 3.64 (VDDA 3.53, VDDD 0.11) | 4.17 at fast_cold (VDDA 3.59, VDDD 0.58) | pd at each corner, extracted CSA core, the other blocks' schematics and the routed sequencer's cells, clean-clone CI run of d66ba2e | met |
-| Model against transistors, 50 MeV | at most 3% | 0.88 | 2.12 at slow_hot | model | met |
+| Supply rejection, 100 kHz to 1 MHz | at most 0.030 | 0.017 | 0.115 at slow_hot, none at slow_cold | psrr | pending |
+| Wake-up peak, 5 MeV 0.1 us after READY, after the bench's one power-down | at most 1% | 1.28 | 7.45 at slow_hot | channel | pending |
+| Wake-up baseline at READY against the settled channel, after the bench's one power-down | at most 10 mV | 36 | 89 at slow_hot, none at slow_cold | channel | pending |
+| Active power | at most 12 mW | 11.84 | (tt only) | channel | met |
+| Power-down current, 3.6 V, 125 C, VDDA and VDDD (sequencer cells included, CLK stopped) | at most 5 uA | 3.64 (VDDA 3.53, VDDD 0.11) | 4.17 at fast_cold (VDDA 3.59, VDDD 0.58) | pd, with the routed sequencer's cells | met |
+| Model against transistors, 50 MeV | at most 3% | 0.89 | 2.10 at slow_hot | model | met |
+
+The channel bench's one power-down lasts 2 ms and starts 6.6 us after the cold start's READY. Both
+wake-up rows fail by more after shorter or longer power-downs, most at slow_hot, where the CSA's loop
+gain is low, so its charge gain depends on FB's level, which stays above VBL after the wake-up. No
+bench runs those power-downs, so they have no figure here.
 
 ## Use
 
@@ -189,7 +195,8 @@ in SIGNOFF PASS is signed off; this version ends in SIGNOFF OPEN.
 
 ## Documents
 
-- `doc/datasheet.rst`: the macro for integration, with every row at every corner.
+- `doc/datasheet.rst`: the macro for integration: ports, modes, the wake-up sequence, the drawn core's
+  row at every corner, the curves and the rows not met.
 - `doc/records/`: the records of the make targets above.
 - `doc/design_review.rst`: the cases found in the plan and where each is covered.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
